@@ -7,6 +7,7 @@
 #   threshold VOLTS
 #   theta NAME on|off RATE T0 T1        RATE in ln(photocurrent) per second
 #   count NAME on|off T0 T1
+#   overlap NAME T0 T1                  times both requests went low together
 #   least NAME FIGURE FIGURE ...
 #   total NAME FIGURE FIGURE ...
 #   count_error NAME COUNT_FIGURE THETA_FIGURE SPAN
@@ -80,6 +81,21 @@ proc events::within {edges start stop} {
     return $inside
 }
 
+# entries into the state with both lines below threshold, counted where
+# the second line falls
+proc events::overlaps {times on off threshold start stop} {
+    set count 0
+    set was_both 0
+    foreach time $times on_level $on off_level $off {
+        set both [expr {$on_level < $threshold && $off_level < $threshold}]
+        if {$both && !$was_both && $time >= $start && $time <= $stop} {
+            incr count
+        }
+        set was_both $both
+    }
+    return $count
+}
+
 # The first event of a window is left out, because its interval still holds
 # the offset and the front end's lag from before the ramp.
 proc events::theta_pct {edges rate start stop} {
@@ -148,6 +164,18 @@ proc events::run {folder} {
                     number $stop $where
                     set value [llength [within $edges $start $stop]]
                 }
+            }
+            overlap {
+                if {$threshold eq ""} {
+                    error "$where: no threshold given before it"
+                }
+                if {[llength $rest] != 3} {
+                    error "$where: overlap takes NAME T0 T1"
+                }
+                lassign [lrange $rest 1 2] start stop
+                number $start $where
+                number $stop $where
+                set value [overlaps $times $on $off $threshold $start $stop]
             }
             least - total {
                 if {[llength $rest] < 3} {

@@ -2,10 +2,6 @@ Kasdel function: a step of +0.4 and back in ln(photocurrent) at 1 nA, wide range
 .include spice/kasdel_channel.spice
 .include benches/parts/rig.inc
 
-* The gear method stops with "timestep too small" at the first dump after
-* the step at some corners, so this bench integrates with trap.
-.options method=trap
-
 .param i_dark = 1n
 .param t_up = 150u
 .param t_down = 550u
@@ -18,7 +14,7 @@ Kasdel function: a step of +0.4 and back in ln(photocurrent) at 1 nA, wide range
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vgain gain_in 0 0
-vreset rst_n_in 0 pwl(0 0 5u 0 5.1u {vdd})
+vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 
 * photocurrent, 1 us edges
 viph iph_ctl 0 pwl(0 {i_dark} {t_up} {i_dark} {t_up + 1u} {i_dark * exp(0.4)}
@@ -39,5 +35,6 @@ echo "count off_events off $&t_down $&t_stop" >> measure.txt
 echo "count wrong_on_events on $&t_down $&t_stop" >> measure.txt
 echo "count wrong_off_events off $&t_up $&t_down" >> measure.txt
 echo "least events_both on_events off_events" >> measure.txt
+echo "overlap overlaps 0 $&t_stop" >> measure.txt
 .endc
 .end

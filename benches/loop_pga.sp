@@ -42,35 +42,50 @@ vmod vmod 0 {vdd / 2}
 vprobe vx vx_amp dc 0 ac {vac}
 iprobe 0 vx dc 0 ac {iac}
 
-* The pseudo-resistor leaks more than it conducts at 70 C, so the DC point is
-* held where a reset leaves it (vpga = vx) by an inductor that is open above 10 mHz.
-lhold vpga vx 1e18
-
-* Copy of the cell's pseudo-resistor (MPR1, MPR2, same sizes) with offset across it.
-* It is measured apart because at DC the 64 Cin units on vx add roundoff currents
-* of tens of fA through their series resistors.
-vpra pra vref dc 0
-vprb prb vref dc {offset}
-vwell well 0 {vdd}
-xpr1 prm prm pra well sg13_hv_pmos w=0.3u l=10u
-xpr2 prm prm prb well sg13_hv_pmos w=0.3u l=10u
+* DC hold across Cfb. At 70 C the summing node leaks more than the
+* pseudo-resistor conducts, so the open loop has no useful DC point. The
+* inductor holds vpga where a reset leaves it (offset 0) and is open above
+* 10 mHz. With an offset the amplifier still holds vx at vref and the output
+* sits that far away, so the hold carries the cell's own pseudo-resistor current.
+lhold vpga hold 1e18
+vhold hold vx dc {offset}
+.nodeset v(vx)={vdd / 2} v(vx_amp)={vdd / 2} v(vpga)={vdd / 2}
 
 .control
 
-* supply current, pseudo-resistor at +-0.9 V
+* A failed operating point falls back to a transient one, in which the hold
+* carries no current and the output rails. Void the run if the hold is broken.
+
+* operating point after reset
 op
+let hold_error = abs(v(vpga) - v(vx))
+if hold_error > 1e-3
+  echo "error: operating point lost the DC hold"
+end
 let supply_na = -i(vsupply) * 1e9
 echo "supply_na = $&supply_na"
+let leak_zero = i(vhold)
+
+* pseudo-resistor current against the same hold without offset, which
+* removes the junction leakage and the roundoff of the Cin units on vx
 alterparam offset=0.9
 reset
 op
-let leak_pos = abs(i(vpra)) * 1e12
-echo "rpseudo_pos_pa = $&leak_pos"
+let hold_error = abs(v(vpga) - v(vx) - 0.9)
+if hold_error > 1e-3
+  echo "error: operating point lost the DC hold at +0.9 V"
+end
+let rpseudo_pos_pa = abs(i(vhold) - op1.leak_zero) * 1e12
+echo "rpseudo_pos_pa = $&rpseudo_pos_pa"
 alterparam offset=-0.9
 reset
 op
-let leak_neg = abs(i(vpra)) * 1e12
-echo "rpseudo_neg_pa = $&leak_neg"
+let hold_error = abs(v(vpga) - v(vx) + 0.9)
+if hold_error > 1e-3
+  echo "error: operating point lost the DC hold at -0.9 V"
+end
+let rpseudo_neg_pa = abs(i(vhold) - op1.leak_zero) * 1e12
+echo "rpseudo_neg_pa = $&rpseudo_neg_pa"
 alterparam offset=0
 
 * high-pass corner, high range
@@ -84,23 +99,22 @@ meas ac hp_corner_hz when cl_db=$&edge_db rise=1
 echo "hp_corner_hz = $&hp_corner_hz"
 alterparam sac=0
 
-* high range, then wide range
 * high range
 alterparam gsel=1
 alterparam vac=1
 alterparam iac=0
 reset
-ac dec 20 0.1 1e8
+ac dec 20 1e-2 1e8
 let vvolt = v(vx)
 let ivolt = i(vprobe)
 let amp_db = db(v(vpga)/(v(vx_amp) - v(vref)))
-meas ac opamp_gain_db find amp_db at=0.1
+meas ac opamp_gain_db find amp_db at=1e-2
 echo "opamp_gain_db = $&opamp_gain_db"
 set volt_plot = $curplot
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 20 0.1 1e8
+ac dec 20 1e-2 1e8
 let vcur = v(vx)
 let icur = i(vprobe)
 let vvolt = {$volt_plot}.vvolt
@@ -123,14 +137,14 @@ alterparam gsel=0
 alterparam vac=1
 alterparam iac=0
 reset
-ac dec 20 0.1 1e8
+ac dec 20 1e-2 1e8
 let vvolt = v(vx)
 let ivolt = i(vprobe)
 set volt_plot = $curplot
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 20 0.1 1e8
+ac dec 20 1e-2 1e8
 let vcur = v(vx)
 let icur = i(vprobe)
 let vvolt = {$volt_plot}.vvolt

@@ -19,13 +19,21 @@ vvirtual virtual_ground 0 {vdd / 2}
 
 * photodiode, iph_ctl in A per V
 xphoto pd 0 iph_ctl photodiode
-viph iph_ctl 0 dc 1n
+viph iph_ctl 0 dc 100p
 
 * Tian probe between pd (M1 gate) and pd_return (feedback side)
 vprobe pd pd_return dc 0 ac 1
 iprobe 0 pd dc 0 ac 0
 
 .control
+* vpr per e-fold of photocurrent at 100 pA
+op
+set vpr_background = "$&v(vpr)"
+alter viph dc = 271.8p
+op
+let vpr_efold = 1e3 * (v(vpr) - $vpr_background)
+echo "vpr_efold_100p_mv = $&vpr_efold"
+
 set worst = 180
 set sf_worst = 1
 foreach current 100p 1n 10n

@@ -14,7 +14,7 @@ Kasdel static power: idle channel at 1 nA, photocurrent excluded
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vgain gain_in 0 0
-vreset rst_n_in 0 pwl(0 0 5u 0 5.1u {vdd})
+vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 viph iph_ctl 0 {i_dark}
 
 xrig vdd supply 0 iph_ctl gain_in rst_n_in req_on_n req_off_n ack_n rst event_valid

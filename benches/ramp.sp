@@ -21,7 +21,7 @@ Kasdel encoding integrity: 1 nA to 10 nA in 2 ms, wide range, against theta_on o
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vgain gain_in 0 0
-vreset rst_n_in 0 pwl(0 0 5u 0 5.1u {vdd})
+vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 
 biph iph_ctl 0 v = {i_start * exp(-span)} * exp(rate * min(max(time - t_start, 0), t_ramp))
 + + {9 * i_start} * min(max(time - t_linear, 0) / (t_top - t_linear), 1)
@@ -40,5 +40,6 @@ echo "theta theta_on_pct on $&rate $&t_start $&t_linear" >> measure.txt
 echo "count on_events on $&t_linear $&t_stop" >> measure.txt
 echo "count off_events off $&t_linear $&t_stop" >> measure.txt
 echo "count_error on_error_pct on_events theta_on_pct $&span_decade" >> measure.txt
+echo "overlap overlaps 0 $&t_stop" >> measure.txt
 .endc
 .end

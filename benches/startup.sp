@@ -17,12 +17,12 @@ Kasdel start-up: supply ramp, reset and the +0.4 step; then a gain change and a 
 .csparam t_settled = {t_settled}
 .csparam t_wide_down = {t_settled + 400u}
 .csparam t_gain = {t_gain}
-.csparam t_quiet_gain = {t_gain + 50u}
+.csparam t_quiet_gain = {t_gain + 150u}
 .csparam t_high = {t_high}
 .csparam t_high_down = {t_high + 400u}
 .csparam t_burst = {t_burst}
 .csparam t_reset = {t_reset}
-.csparam t_quiet_reset = {t_reset + 50u}
+.csparam t_quiet_reset = {t_reset + 150u}
 .csparam t_back = {t_back}
 .csparam t_again = {t_again}
 .csparam t_stop = {t_stop}
@@ -93,5 +93,6 @@ echo "total quiet_reset_events quiet_reset_on quiet_reset_off" >> measure.txt
 echo "count reset_off_events off $&t_back $&t_again" >> measure.txt
 echo "count reset_on_events on $&t_again $&t_stop" >> measure.txt
 echo "least reset_events_both reset_on_events reset_off_events" >> measure.txt
+echo "overlap overlaps 0 $&t_stop" >> measure.txt
 .endc
 .end

@@ -26,7 +26,7 @@ Kasdel decade steps: 1 nA to 10 nA and back, wide range, against theta of the sa
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vgain gain_in 0 0
-vreset rst_n_in 0 pwl(0 0 5u 0 5.1u {vdd})
+vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 
 * 1 us edges
 biph iph_ctl 0 v = {i_base * exp(-span)}
@@ -51,5 +51,6 @@ echo "count down_off_events off $&t_down $&t_stop" >> measure.txt
 echo "count down_on_events on $&t_down $&t_stop" >> measure.txt
 echo "count_error up_error_pct up_on_events theta_on_pct $&span_decade" >> measure.txt
 echo "count_error down_error_pct down_off_events theta_off_pct $&span_decade" >> measure.txt
+echo "overlap overlaps 0 $&t_stop" >> measure.txt
 .endc
 .end

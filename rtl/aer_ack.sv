@@ -1,9 +1,10 @@
 // Periphery four-phase acknowledge for one Kasdel channel.
-// Both active-low requests pass two-flop synchronisers. A request seen alone
-// pulls ack_n low and strobes the event with its polarity, and ack_n is
-// released once the request has gone. The pixel reset follows the periphery's
-// own reset at once, is released on a clock edge, and blocks every
-// acknowledge while it is asserted.
+// Both active-low requests pass two-flop synchronisers. A request pulls ack_n
+// low and strobes the event with its polarity, and ack_n is released once the
+// request has gone. Two requests seen together are acknowledged together and
+// raise the error flag without an event strobe, so the pixel never hangs. The
+// pixel reset follows the periphery's own reset at once, is released on a
+// clock edge, and blocks every acknowledge while it is asserted.
 
 module aer_ack (
     input  logic clk,
@@ -64,10 +65,10 @@ module aer_ack (
             end
 
             if (ack_n) begin
-                if (!pixel_rst && (request_on ^ request_off)) begin
+                if (!pixel_rst && (request_on || request_off)) begin
                     ack_n       <= 1'b0;
-                    event_valid <= 1'b1;
-                    event_on    <= request_on;
+                    event_valid <= request_on ^ request_off;
+                    event_on    <= request_on && !request_off;
                 end
             end else if (!request_on && !request_off) begin
                 ack_n <= 1'b1;

@@ -182,6 +182,23 @@ test count_error_known_answer {
     near [figure $figures error] [expr {100.0 * (12 / 23.02585 - 1)}] 1e-3
 }
 
+test overlap_counts_each_entry {
+    set folder [scratch]
+    # two overlaps: OFF falls inside the first ON pulse, then ON falls
+    # inside the second OFF pulse; a lone OFF pulse does not count
+    waveform $folder {{2e-3 3e-3} {8e-3 9e-3}} {{2.5e-3 4e-3} {5e-3 6e-3} {7.5e-3 8.5e-3}}
+    set figures [measure $folder "threshold 1.65\noverlap both_low 0 0.02\noverlap late 7e-3 0.02\noverlap none 4.5e-3 7e-3\n"]
+    near [figure $figures both_low] 2 0
+    near [figure $figures late] 1 0
+    near [figure $figures none] 0 0
+}
+
+test overlap_without_threshold_fails {
+    set folder [scratch]
+    waveform $folder {{2e-3 3e-3}} {{2.5e-3 4e-3}}
+    must_fail {measure $folder "overlap both_low 0 0.02\n"} "*no threshold*"
+}
+
 test missing_file_fails {
     set folder [scratch]
     must_fail {events::run $folder} "cannot read*"

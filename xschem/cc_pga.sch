@@ -372,7 +372,7 @@ C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=CPN model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1300 220 0 1 {name=l235 lab=n1}
 C {lab_pin.sym} 1300 280 0 1 {name=l236 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=CL model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 220 0 1 {name=l300 lab=vpga}
+C {lab_pin.sym} 1000 220 0 1 {name=l300 lab=cl_top}
 C {lab_pin.sym} 1000 280 0 1 {name=l301 lab=vss}
 T {output load, about 300 fF: each Crst dump kicks the modulator's virtual ground, and through its Cin the kick lands on vpga; this holds vpga while the loop recovers, and phase margin stays above 50 deg in the wide range} 700 330 0 0 0.2 0.2 {}
 T {wire load estimates} 1100 310 0 0 0.2 0.2 {}
@@ -398,3 +398,22 @@ C {lab_pin.sym} 1720 30 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 1720 0 0 1 {name=l252 lab=vss}
 T {The switch gate is buffered so that it falls in about a nanosecond even when rst creeps down over a microsecond. A slow edge lets the follower and the amplifier move charge through Cin while the switch is still on, and that charge comes back as a step of 64x on vpga.} 1300 100 0 0 0.2 0.2 {}
 T {rst_b rises one gate after rst_sw falls, so the dummy takes its charge only once the switch is open} 1300 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MCLN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 450 0 1 {name=l302 lab=vpga}
+C {lab_pin.sym} 780 480 0 0 {name=l303 lab=rst_b}
+C {lab_pin.sym} 820 510 0 1 {name=l304 lab=cl_top}
+C {lab_pin.sym} 820 480 0 1 {name=l305 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 480 0 0 {name=MCLP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 450 0 1 {name=l306 lab=vpga}
+C {lab_pin.sym} 980 480 0 0 {name=l307 lab=rst_sw}
+C {lab_pin.sym} 1020 510 0 1 {name=l308 lab=cl_top}
+C {lab_pin.sym} 1020 480 0 1 {name=l309 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MCLR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l310 lab=cl_top}
+C {lab_pin.sym} 1180 480 0 0 {name=l311 lab=rst_sw}
+C {lab_pin.sym} 1220 510 0 1 {name=l312 lab=vref}
+C {lab_pin.sym} 1220 480 0 1 {name=l313 lab=vss}
+T {CL leaves vpga while the reset switch is closed and waits at vref. With CL on the output the unity-gain reset loop rang for some 100 us; without it the output settles in about 40 us.} 800 560 0 0 0.2 0.2 {}
+T {wide gate so CL still takes a dump kick within about 10 ns} 800 600 0 0 0.2 0.2 {}
+T {rst_sw opens the vref switch and the reset switch before the pFET turns on, and rst_b closes the nFET after them, so vpga never touches vref while vx is sampled} 800 620 0 0 0.2 0.2 {}
+T {cl_top = vpga in operation, vref in reset} 1100 530 0 0 0.2 0.2 {}

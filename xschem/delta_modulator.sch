@@ -7,12 +7,12 @@ E {}
 T {Delta modulator: switched-capacitor amplifier with charge subtraction} -700 -900 0 0 0.40 0.40 {}
 T {Amplifier} -300 -840 0 0 0.30 0.30 {}
 T {tail, 80 nA, same W/L as its bias diode} -30 -780 0 0 0.20 0.20 {}
-T {wide pair stays in weak inversion for gm} -150 -640 0 0 0.20 0.20 {}
-T {small mirror keeps its pole far out} -150 -480 0 0 0.20 0.20 {}
+T {unequal pair: 16 nA on vref, 64 nA on vg_amp with a 1:4 mirror, so the loop sees 0.8 of the tail as gm instead of 0.5; long L for about 60 dB} -150 -640 0 0 0.20 0.20 {}
+T {1:4 mirror, L 8 um for output resistance; its pole leaves 80 deg of margin} -150 -480 0 0 0.20 0.20 {}
 T {tail: about vref + 0.9 V, raised by the body effect so vdm can pass vrefh} -60 -720 0 0 0.25 0.25 {}
 T {vdm: vref at rest, swings from 0.2 V up to about tail - 0.1 V} 60 -440 0 0 0.25 0.25 {}
-T {Capacitors, 2.5 x 2.5 um units of about 10 fF}
-T {Bottom plates (MINUS) face vg. The kit model puts its 55 mOhm series resistor on PLUS, and on a node that carries fA that resistor turns double-precision rounding into pA of false current. The Metal5 bottom plate adds little capacitance to vg.} 400 -900 0 0 0.20 0.20 {} 400 -840 0 0 0.30 0.30 {}
+T {Capacitors, 2.5 x 2.5 um units of about 10 fF} 400 -840 0 0 0.30 0.30 {}
+T {Bottom plates (MINUS) face vg. The kit model puts its 55 mOhm series resistor on PLUS, and on a node that carries fA that resistor turns double-precision rounding into pA of false current. The Metal5 bottom plate adds little capacitance to vg.} 400 -900 0 0 0.20 0.20 {}
 T {Cin, 16 units, top plates on vpga} 400 -790 0 0 0.25 0.25 {}
 T {Cfb, top plate on vdm} 470 -580 0 0 0.20 0.20 {}
 T {Crst, bottom plate on vss; its top plate is switched} 770 -580 0 0 0.20 0.20 {}
@@ -54,22 +54,22 @@ C {lab_pin.sym} -80 -790 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -120 -760 0 0 {name=l20 lab=vb_dm}
 C {lab_pin.sym} -80 -730 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -80 -760 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -220 -620 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 -620 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -650 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} -240 -620 0 0 {name=l24 lab=vref}
 C {lab_pin.sym} -200 -590 0 1 {name=l25 lab=mirror}
 C {lab_pin.sym} -200 -620 0 1 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 -620 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -620 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -650 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 0 -620 0 0 {name=l28 lab=vg_amp}
 C {lab_pin.sym} 40 -590 0 1 {name=l29 lab=vdm}
 C {lab_pin.sym} 40 -620 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -220 -460 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 -460 0 0 {name=M4 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -490 0 1 {name=l31 lab=mirror}
 C {lab_pin.sym} -240 -460 0 0 {name=l32 lab=mirror}
 C {lab_pin.sym} -200 -430 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} -200 -460 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -460 0 0 {name=M5 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -460 0 0 {name=M5 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -490 0 1 {name=l35 lab=vdm}
 C {lab_pin.sym} 0 -460 0 0 {name=l36 lab=mirror}
 C {lab_pin.sym} 40 -430 0 1 {name=l37 lab=vss}

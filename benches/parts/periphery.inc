@@ -24,11 +24,16 @@ aenable [~req_on_d ~req_off_d ~rst_n_d busy_d] enable_d clock_or
 aring [start_d enable_d clk_d] clk_d clock_nand
 .model clock_nand d_nand(rise_delay = 10n fall_delay = 10n)
 
-* The clock also drives an analog node, because the transient only stops at
-* event times that reach the analog side: a purely digital ring would be
-* advanced once per analog step instead of every 10 ns.
-abridge_clock [clk_d] [clock] bridge_probe
-rclock clock 0 1meg
+* d_cosim runs the logic only at analog time points, so every rising clock
+* edge must be one: a divided copy of the clock, which toggles once a period,
+* drives an analog node through a bridge.  Without it the acknowledge came
+* a whole analog step late.
+aone one_d logic_high
+.model logic_high d_pullup
+aprobe one_d clk_d NULL NULL probe_d probe_n_d clock_divider
+.model clock_divider d_tff(clk_delay = 0.1n rise_delay = 0.1n fall_delay = 0.1n)
+abridge_clock [probe_d] [probe] bridge_probe
+rprobe probe 0 1meg
 
 * acknowledge logic
 alogic [clk_d rst_n_d req_on_d req_off_d] [ack_d rst_d valid_d on_d error_d busy_d] ack_logic

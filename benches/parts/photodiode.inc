@@ -1,9 +1,13 @@
-* Bench photodiode: 10 x 10 um n+/substrate junction, its photocurrent and
-* the photocurrent's shot noise.  The photocurrent follows net iph_ctl in
-* volts (1 V = 1 A); inoise is the DC photocurrent whose shot noise .noise sees.
+* Bench photodiode: 10 x 10 um deep n-well to substrate junction, its
+* photocurrent and the photocurrent's shot noise.  The photocurrent follows
+* net iph_ctl in volts (1 V = 1 A); inoise is the DC photocurrent whose shot
+* noise .noise sees.
 
 .subckt photodiode pd vss iph_ctl params: inoise=1e-9
-xjunction vss pd dantenna l=10u w=10u
+* Not dantenna: its breakdown fit passes 23 to 162 pA at 0.5 V of reverse
+* bias, against the 100 pA background.  This one is about 25 fF and 2 to
+* 2.5 pA, most of it ngspice's gmin across the model's four junctions.
+xjunction pd vss ddnwpsub l=10u w=10u
 
 * photocurrent, out of the cathode
 bphoto pd vss i = v(iph_ctl)

@@ -12,11 +12,15 @@
 .csparam t_start = {t_start}
 .csparam t_peak = {t_peak}
 .csparam t_stop = {t_stop}
+* Wrong-polarity events are counted from a tenth into each ramp, once the
+* front end has turned with it.
+.csparam t_settle_up = {t_start + t_ramp / 10}
+.csparam t_settle_down = {t_peak + t_ramp / 10}
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vgain gain_in 0 {gain_level * vdd}
-vreset rst_n_in 0 pwl(0 0 5u 0 5.1u {vdd})
+vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 
 * photocurrent
 biph iph_ctl 0 v = {i_center * exp(-span / 2)}
@@ -49,4 +53,7 @@ echo "theta theta_on_pct on $&rate $&t_start $&t_peak" >> measure.txt
 echo "theta theta_off_pct off $&rate $&t_peak $&t_stop" >> measure.txt
 echo "count on_events on $&t_start $&t_peak" >> measure.txt
 echo "count off_events off $&t_peak $&t_stop" >> measure.txt
+echo "count wrong_off_events off $&t_settle_up $&t_peak" >> measure.txt
+echo "count wrong_on_events on $&t_settle_down $&t_stop" >> measure.txt
+echo "overlap overlaps 0 $&t_stop" >> measure.txt
 .endc
