@@ -4,9 +4,8 @@ Design review
 The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
-it. "Result" names the bench that gave each figure, from the last whole
-signoff run of this tree on the schematic, except the residue, which comes
-from ``signoff sim`` runs of ``modulator_step`` at tt and ss_hot.
+it. "Result" gives the figures of the whole ``signoff run`` of this tree on
+2026-12-20, on the schematic netlists, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +39,7 @@ from ``signoff sim`` runs of ``modulator_step`` at tt and ss_hot.
      - fatal
      - Damping capacitor of about 64 fF from vpr to the photodiode node.
      - ``loop_photoreceptor`` at 100 pA, 1 nA and 10 nA, one bias set
-     - 60.6 degrees, worst of the four corners
+     - 59.9 degrees at ff_hot, worst of the four corners (see also 23)
    * - 4
      - Theta ramps sized to the slowest high-pass lose signal to the shortest
        one, so theta_high reads 20 to 50 % high.
@@ -63,7 +62,7 @@ from ``signoff sim`` runs of ``modulator_step`` at tt and ss_hot.
      - Residue budget of 1 % of delta at the end of the shortest phi_s; benches
        clock the periphery at 50 MHz.
      - ``modulator_step`` prints ``crst_residue_pct``; theta benches at ss_hot
-     - 1.28 % at tt, 1.66 % at ss_hot (``modulator_step``, schematic): missed, listed as open
+     - 0.25 % at tt, 0.63 % at ss_hot, the worst corner (own row ``modulator_residue``): met
    * - 7
      - Counting ramp events "until settled" catches the OFF events of the
        CC-PGA relaxing tens of milliseconds later.
@@ -76,7 +75,7 @@ from ``signoff sim`` runs of ``modulator_step`` at tt and ss_hot.
      - minor
      - At least 76 dB at ss_hot, the parked 7 Cu counted.
      - ``loop_pga`` prints ``opamp_gain_db``
-     - 112 dB at tt, ss_cold and ff_hot; at ss_hot the bench's operating point is wrong and the figure is not valid (listed)
+     - 111.7 to 112.0 dB at every corner, ss_hot included (see 18)
    * - 9
      - Switching from wide to high range multiplies the stored signal by eight.
      - minor
@@ -111,8 +110,102 @@ from ``signoff sim`` runs of ``modulator_step`` at tt and ss_hot.
    * - 13
      - A periphery reset of five clocks leaves the CC-PGA at a rail.
      - serious
-     - The handshake cell stretches the CC-PGA reset to about 50 us whatever
-       the width of ``rst``; the CC-PGA needs 38 us at tt.
-     - ``startup`` runs its later resets at 100 ns; ``pga_reset`` prints
-       ``reset_settle_us``
-     - see ``startup``
+     - The handshake cell stretches the CC-PGA reset to 68 to 82 us whatever
+       the width of ``rst``.
+     - ``startup`` runs its later resets at 100 ns; own row
+       ``pga_reset_margin``
+     - stretch 1.40 to 2.32 times the settling (see 21); ``startup`` gives no
+       figure yet
+   * - 14
+     - The bench photodiode (dantenna) leaked 23 to 162 pA through its
+       breakdown fit, against the 100 pA background, which cut the contrast
+       gain and made theta_high read high.
+     - fatal
+     - Bench photodiode is the kit's ddnwpsub of 10 x 10 um.
+     - own row ``photodiode_dark`` (at most 3 pA); ``loop_photoreceptor``
+     - 1.98 to 2.50 pA, met; vpr moves 39.6 mV per e-fold at 100 pA at tt
+       (``loop_photoreceptor``)
+   * - 15
+     - Both request latches set within one time step with no input edge, and
+       the periphery then hung.
+     - fatal
+     - Request gates behind cross-coupled NORs, so both requests set is no
+       state of the cell; the periphery acknowledges two requests together and
+       flags the error.
+     - own rows ``*_overlaps`` in every event bench
+     - 0 in ``function`` at every corner and in ``theta_wide`` at ss_cold and
+       ss_hot; the other event benches give no figure yet
+   * - 16
+     - A comparator still tripped when phi_s falls sends a second event.
+     - serious
+     - Clamped first stage and a pull-up that runs only while tripped; Delay2
+       at least three releases.
+     - own row ``comparator_release``; own rows ``theta_*_wrong_*``
+     - release 0.23 to 0.27 us against Delay2 of 0.99 to 1.18 us (Delay2 from
+       a rerun of the ``function`` deck at each corner with the phases
+       saved), met; ``theta_wide`` at ss_hot still had one ON event
+       in its falling ramp (listed)
+   * - 17
+     - The bench reset ran the clock for 256 cycles, and each event cost about
+       265 points, most of them while the clock ran.
+     - serious
+     - Bench reset of three clocks; the clock reaches the analog side once a
+       period; smaller handshake (82 transistors instead of 116).
+     - ``doc/cpu_time.rst``
+     - the reset now costs almost nothing, but an event still costs about 400
+       points (listed as ``cpu_budget``)
+   * - 18
+     - ``loop_pga`` at ss_hot found no true operating point.
+     - serious
+     - A bench fault: the copy of the pseudo-resistor beside the cell stopped
+       Newton. The bench now measures the cell's own pseudo-resistor through
+       its DC hold and checks each operating point.
+     - ``loop_pga`` prints ``supply_na`` and ``opamp_gain_db`` at every corner
+     - 61.5 to 62.4 nA and 111.7 to 112.0 dB; margin 51.4 degrees at worst
+   * - 19
+     - ``pga_reset`` and ``modulator_step`` ran in no row.
+     - minor
+     - Own rows for the Crst residue, the comparator release and the reset
+       margin.
+     - ``modulator_residue``, ``comparator_release``, ``pga_reset_margin``
+     - all three met at every corner
+   * - 20
+     - Summing-node leakage sets where the CC-PGA output settles and drifts
+       the modulator at 70 C.
+     - minor
+     - To be stated in the datasheet.
+     - datasheet
+     - not written yet
+   * - 21
+     - The plan had no reset stretch, so a short periphery reset would leave
+       the CC-PGA unreset.
+     - fatal in the plan
+     - Stretch of at least 1.3 times the CC-PGA settling. The settling grew to
+       46 to 49 us at 70 C, so the stretch capacitor was enlarged.
+     - own row ``pga_reset_margin``
+     - 1.40 (ff_hot) to 2.32 (ss_cold), met
+   * - 22
+     - Acknowledging two requests stops the hang but not a double dump.
+     - serious
+     - Mutual exclusion in the cell, as in 15.
+     - ``*_overlaps`` rows
+     - as in 15
+   * - 23
+     - The smaller photodiode raises the photoreceptor crossover.
+     - serious
+     - 55 fF cap_cmim from pd to vss inside the photoreceptor.
+     - ``loop_photoreceptor`` at 100 pA, 1 nA and 10 nA
+     - 59.9 degrees at worst (ff_hot, 10 nA)
+   * - 24
+     - A 2 pA dark-current row cannot pass because of gmin.
+     - serious
+     - Own row at 3 pA.
+     - ``photodiode_dark``
+     - 2.50 pA at worst, met
+   * - 25
+     - ``ramp`` at 265 points an event would pass its CPU budget.
+     - serious
+     - As in 17.
+     - ``doc/cpu_time.rst``
+     - ``ramp`` stops with "timestep too small" before its end, so its CPU
+       time is not known yet

@@ -37,30 +37,37 @@ threshold is therefore
 
 Nothing is drawn yet, so every figure comes from the schematic netlists of the
 leaf cells. The limits are the specification's, and every open item stands in
-`signoff/pending` with its reason.
-
-All figures below come from one `signoff run signoff/kasdel.toml` of this tree
-on 2026-12-20 (the run that `make check` repeats), on the schematic netlists.
+`signoff/pending` with its reason. All figures below come from one whole
+`signoff run signoff/kasdel.toml` of this tree on 2026-12-20 (the run that
+`make check` repeats), except where the table names another run.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | function_typical | at least 2 events | 3 events | tt | met |
-| function_corners | at least 2 events | 3 events at tt and ss_hot; no figure at ss_cold and ff_hot | all | open |
-| theta_high_on | 0.6 to 1.6 % | 2.27 % at ff_hot; no figure elsewhere | all | open |
-| theta_high_off | 0.6 to 1.6 % | 1.79 % at ff_hot; no figure elsewhere | all | open |
-| theta_wide_on, theta_wide_off | 5 to 13 % | no figure | all | open |
+| function_corners | at least 2 events | 3 to 4 events | all four corners | met |
+| theta_high_on, theta_high_off | 0.6 to 1.6 % | no figure at any corner (a rerun of the ss_cold deck by hand read 1.23 % and 1.23 %) | all | open |
+| theta_wide_on | 5 to 13 % | 9.54 % at ss_cold, 7.15 % at ss_hot; no figure at tt and ff_hot | all | open |
+| theta_wide_off | 5 to 13 % | 11.2 % at ss_cold, 8.91 % at ss_hot; no figure at tt and ff_hot | all | open |
 | spread_high_on, spread_high_off | at most 0.25 | no figure | tt, 30 samples | open |
-| noise_front_end | at most 100 uV | 75.3 uV (40.6 to 75.3) | ff_hot | met |
+| noise_front_end | at most 100 uV | 73.5 uV (40.7 to 73.5) | ff_hot | met |
 | ramp_on_count, ramp_no_off | within 10 %, no OFF event | no figure | all | open |
-| static_power | at most 1.5 uW | 0.796 uW | tt | met |
-| loop_photoreceptor | at least 45 deg | 60.6 deg | ss_cold | met |
-| loop_pga | at least 45 deg | 51.7 deg at ff_hot; no figure at ss_hot | all | open |
-| loop_modulator | at least 45 deg | 98.8 deg | ss_hot | met |
+| static_power | at most 1.5 uW | 0.847 uW | tt | met |
+| loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
+| loop_pga | at least 45 deg | 51.4 deg (51.4 to 55.8) | ff_hot | met |
+| loop_modulator | at least 45 deg | 79.7 deg (79.7 to 81.8) | ss_cold | met |
 | startup | at least 2 events | no figure | all | open |
+| photodiode_dark (own) | at most 3 pA | 2.50 pA (1.98 to 2.50) | ss_hot | met |
+| comparator_release (own) | at most 0.33 us | 0.266 us (0.234 to 0.266) | ff_hot | met |
+| modulator_residue (own) | at most 1 % | 0.63 % (0.25 to 0.63) | ss_hot | met |
+| pga_reset_margin (own) | at least 1.3 | 1.40 (1.40 to 2.32) | ff_hot | met |
+| function_overlaps (own) | 0 | 0 | all four corners | met |
 | model, logic and flow rows | see the limits file | not built yet | | open |
 
-The event benches mostly do not finish within their time limit; why, and what
-was tried, is in `doc/cpu_time.rst` and `doc/failures/`.
+The event benches other than `function` mostly stop with "timestep too
+small" shortly after their first events. The cause is Newton divergence in
+the handshake logic with the kit's transistor model, which has no voltage
+limiting; `doc/failures/transient-newton-divergence.rst` says what was found
+and tried, and `doc/cpu_time.rst` has the time of every run.
 
 ## Building and checking
 
