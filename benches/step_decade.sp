@@ -39,7 +39,10 @@ xrig vdd supply 0 iph_ctl gain_in rst_n_in req_on_n req_off_n ack_n rst event_va
 .control
 shell ln -sf $ROOT/build/aer_ack.so aer_ack.so
 save v(req_on_n) v(req_off_n)
-tran 100n $&t_stop 0 5u
+* The kit's transistor model has no Newton limiting, so a trip or a delay end
+* that falls inside a long step can send the iteration astray for good. A
+* maximum step of 200 ns keeps every one of them inside a short step.
+tran 100n $&t_stop 0 200n
 wrdata events.dat v(req_on_n) v(req_off_n)
 
 echo "threshold $&threshold" > measure.txt

@@ -47,14 +47,15 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - Ramps of 1 ms, under 1 % of the shortest high-pass time constant (CC-PGA
        corner 0.04 to 0.09 Hz); the CC-PGA excursion is printed.
      - ``theta_high``, ``theta_wide`` print ``pga_excursion_mv``
-     - see the theta rows
+     - theta_high 0.84 to 1.37 %, theta_wide 6.65 to 11.2 %, all met; CC-PGA
+       excursion 328 to 416 mV in the high range
    * - 5
      - The CPU budget does not close with a free-running bench clock.
      - serious
      - Clock only while a request, the acknowledge or a reset is pending; runs
-       sized by events; CPU time of every run kept in ``doc/cpu_time.rst``.
+       sized by events; CPU time of every run kept in the CPU table.
      - the CI run and the CPU table
-     - see ``doc/cpu_time.rst``
+     - see the CPU table ("CPU time of the CI run")
    * - 6
      - The modulator does not settle in the product's short phi_s, and a slow
        bench clock would hide it.
@@ -69,7 +70,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - minor
      - Count over the ramp and 1 ms after it.
      - ``ramp_no_off``
-     - see ``ramp``
+     - 0 OFF events at ss_cold, ss_hot and ff_hot; no figure at tt (listed)
    * - 8
      - 70 dB of CC-PGA gain misses the 2 % gain error with a noise gain of 73.
      - minor
@@ -96,7 +97,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - Not fixed yet. The rule for the design: the signal slope at the
        modulator input must stay under one delta per event cycle.
      - own rows ``step_decade_up`` and ``step_decade_down``
-     - open, listed
+     - -25 to -32 % and -18 to -24 % against 10 %: missed, listed
    * - 12
      - A channel reset leaves the modulator output at a rail and charge on its
        virtual ground that nothing clears, so a burst of false OFF events
@@ -133,8 +134,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        state of the cell; the periphery acknowledges two requests together and
        flags the error.
      - own rows ``*_overlaps`` in every event bench
-     - 0 in ``function`` at every corner and in ``theta_wide`` at ss_cold and
-       ss_hot; the other event benches give no figure yet
+     - 0 in every event bench wherever it gives a figure (``ramp`` has none
+       at tt, ``startup`` none at all)
    * - 16
      - A comparator still tripped when phi_s falls sends a second event.
      - serious
@@ -143,17 +144,18 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - own row ``comparator_release``; own rows ``theta_*_wrong_*``
      - release 0.23 to 0.27 us against Delay2 of 0.99 to 1.18 us (Delay2 from
        a rerun of the ``function`` deck at each corner with the phases
-       saved), met; ``theta_wide`` at ss_hot still had one ON event
-       in its falling ramp (listed)
+       saved), met; ``theta_high`` at ss_cold still had one OFF event in its
+       rising ramp (listed)
    * - 17
      - The bench reset ran the clock for 256 cycles, and each event cost about
        265 points, most of them while the clock ran.
      - serious
      - Bench reset of three clocks; the clock reaches the analog side once a
        period; smaller handshake (82 transistors instead of 116).
-     - ``doc/cpu_time.rst``
-     - the reset now costs almost nothing, but an event still costs about 400
-       points (listed as ``cpu_budget``)
+     - the CPU table ("CPU time of the CI run")
+     - the reset now costs almost nothing and an event about 400 points, but
+       the event benches need a 200 ns maximum step against Newton
+       divergence, so a run takes 3 to 6 minutes (listed as ``cpu_budget``)
    * - 18
      - ``loop_pga`` at ss_hot found no true operating point.
      - serious
@@ -206,6 +208,6 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - ``ramp`` at 265 points an event would pass its CPU budget.
      - serious
      - As in 17.
-     - ``doc/cpu_time.rst``
-     - ``ramp`` stops with "timestep too small" before its end, so its CPU
-       time is not known yet
+     - the CPU table ("CPU time of the CI run")
+     - ``ramp`` takes 352 to 373 s where it finishes, over the budget
+       (listed)

@@ -18,21 +18,36 @@ failed attempt rather than from the last accepted point, the model then
 returns NaN (a square root of a slightly negative junction term), and every
 later attempt starts from NaN until the step falls below its minimum.
 
-What did not help: a maximum step of 20 ns (the run simply took 18,000
-points to reach the same place), trap, maxord=1, reltol=1e-3, itl4=100,
-abstol, vntol, chgtol, gmin, rshunt and pivtol changes, KLU, noopiter,
-1 pF on every bias line, 20 to 500 fF on vdm, ack_n, the logic outputs and
-the delay outputs, two extra inverters to square up the Delay1 and Delay2
-edges, and plain capacitors in place of the MIM units in the handshake.
-Every failure falls in or just after a handshake cycle, and which cycle
-varies from run to run. ``function`` passes because its events follow a
-light step, while the time step is still small.
+What did not help: trap, maxord=1, reltol=1e-3, itl4=100, abstol, vntol,
+chgtol, gmin, rshunt and pivtol changes, KLU, noopiter, 1 pF on every bias
+line, 20 to 500 fF on vdm, ack_n, the logic outputs and the delay outputs,
+two extra inverters to square up the Delay1 and Delay2 edges, and plain
+capacitors in place of the MIM units in the handshake. A bench ring that put
+a time point every 200 ns only while vdm was near a threshold, a comparator
+was tripped or phi_s was high got ``theta_high`` at tt from 414 to 730 us,
+because a 5 us step can carry vdm across the whole window.
 
-What did help elsewhere: with ``.options pivtol=1e-21`` the reduced deck's
-operating point converged directly where gmin and source stepping had
-failed, which points at near-floating nodes inside the logic stacks.
+What did help: a maximum step of 200 ns for the whole transient. In the
+whole run of 2026-12-20 with it, ``theta_high`` and ``theta_wide`` finished
+at every corner, ``step_decade`` at every corner and ``ramp`` at three of
+them, at 3 to 6 minutes a run instead of under two. ``ramp`` still stopped
+at tt (1.97 ms), early in its linear ramp where events come every 20 us, and
+4 of the 30 mismatch samples of ``theta_high`` stopped too. ``function``
+finishes with a 5 us step because its events follow a light step, while the
+step is still small.
 
-Open. The benches need either Newton limiting in the transistor model or a
-simulator that restarts a rejected step from the last accepted solution. We
-have not changed the kit's model or the simulator, so these rows stay
-pending with this reason.
+The start-up bench is a different case. It stops when the supply ramp
+passes about 0.4 V, and it does so with a maximum step of 5 ns too, so it is
+not a step-size problem. We have not found which node snaps there.
+
+In the reduced deck, ``.options pivtol=1e-21`` made an operating point
+converge directly where gmin and source stepping had failed, which points at
+near-floating nodes inside the logic stacks. It did not help the 15
+mismatch samples whose operating point fails: there the model returns NaN
+during gmin stepping already, and noopiter and a ``.nodeset`` of the idle
+handshake state did not help either.
+
+The event benches now run with the 200 ns step, and the rows that still get
+no figure stay pending with this reason. A transistor model with Newton
+limiting, or a simulator that restarts a rejected step from the last
+accepted solution, would let the benches go back to long steps.

@@ -39,18 +39,21 @@ Nothing is drawn yet, so every figure comes from the schematic netlists of the
 leaf cells. The limits are the specification's, and every open item stands in
 `signoff/pending` with its reason. All figures below come from one whole
 `signoff run signoff/kasdel.toml` of this tree on 2026-12-20 (the run that
-`make check` repeats), except where the table names another run.
+`make check` repeats).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | function_typical | at least 2 events | 3 events | tt | met |
-| function_corners | at least 2 events | 3 to 4 events | all four corners | met |
-| theta_high_on, theta_high_off | 0.6 to 1.6 % | no figure at any corner (a rerun of the ss_cold deck by hand read 1.23 % and 1.23 %) | all | open |
-| theta_wide_on | 5 to 13 % | 9.54 % at ss_cold, 7.15 % at ss_hot; no figure at tt and ff_hot | all | open |
-| theta_wide_off | 5 to 13 % | 11.2 % at ss_cold, 8.91 % at ss_hot; no figure at tt and ff_hot | all | open |
-| spread_high_on, spread_high_off | at most 0.25 | no figure | tt, 30 samples | open |
+| function_corners | at least 2 events | 3 to 4 events | tt | met |
+| theta_high_on | 0.6 to 1.6 % | 0.84 to 1.08 % | ff_hot to ss_cold | met |
+| theta_high_off | 0.6 to 1.6 % | 1.07 to 1.37 % | ss_hot to ss_cold | met |
+| theta_wide_on | 5 to 13 % | 6.65 to 9.54 % | ff_hot to ss_cold | met |
+| theta_wide_off | 5 to 13 % | 8.78 to 11.2 % | ss_hot to ss_cold | met |
+| spread_high_on, spread_high_off | at most 0.25 | 0.013 and 0.011 over the 11 of 30 samples that finish | tt | open |
+| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.52 % and 0.79 % | tt | printed |
 | noise_front_end | at most 100 uV | 73.5 uV (40.7 to 73.5) | ff_hot | met |
-| ramp_on_count, ramp_no_off | within 10 %, no OFF event | no figure | all | open |
+| ramp_on_count | within 10 % | -0.2 to 4.2 %; no figure at tt | all | open |
+| ramp_no_off | no OFF event | 0; no figure at tt | all | open |
 | static_power | at most 1.5 uW | 0.847 uW | tt | met |
 | loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
 | loop_pga | at least 45 deg | 51.4 deg (51.4 to 55.8) | ff_hot | met |
@@ -60,14 +63,19 @@ leaf cells. The limits are the specification's, and every open item stands in
 | comparator_release (own) | at most 0.33 us | 0.266 us (0.234 to 0.266) | ff_hot | met |
 | modulator_residue (own) | at most 1 % | 0.63 % (0.25 to 0.63) | ss_hot | met |
 | pga_reset_margin (own) | at least 1.3 | 1.40 (1.40 to 2.32) | ff_hot | met |
-| function_overlaps (own) | 0 | 0 | all four corners | met |
+| step_decade_up, step_decade_down (own) | within 10 % | -25 to -32 % and -18 to -24 % | all | open |
+| overlap rows (own) | 0 | 0 wherever a figure exists | all | met except ramp and startup, which lack figures |
+| theta_high_wrong_off (own) | 0 | 1 event at ss_cold | ss_cold | open |
+| other wrong-polarity rows (own) | 0 | 0 | all | met |
 | model, logic and flow rows | see the limits file | not built yet | | open |
 
-The event benches other than `function` mostly stop with "timestep too
-small" shortly after their first events. The cause is Newton divergence in
-the handshake logic with the kit's transistor model, which has no voltage
-limiting; `doc/failures/transient-newton-divergence.rst` says what was found
-and tried, and `doc/cpu_time.rst` has the time of every run.
+The event benches run with a maximum step of 200 ns, because with the
+kit's transistor model a handshake gate that switches inside a long step
+can send Newton astray for good. That makes a contrast-threshold run take
+about 3 minutes and a ramp or decade-step run 5 to 6, over the 2-minute
+budget. The design failure note "Event transients stop with timestep too
+small" says what was found and tried, and the CPU table in `doc/` has the
+time of every run.
 
 ## Building and checking
 
