@@ -38,7 +38,13 @@ step is still small.
 
 The start-up bench is a different case. It stops when the supply ramp
 passes about 0.4 V, and it does so with a maximum step of 5 ns too, so it is
-not a step-size problem. We have not found which node snaps there.
+not a step-size problem. At that point the bench's ideal bias currents have
+pulled vb_pr and vb_sf to about -0.5 V, because a diode-connected pFET on a
+0.4 V supply cannot carry 20 nA. In a trial, bias sources whose current
+falls away as their node nears ground (vss for the pFET diodes, the supply
+for the nFET diodes), as the output device of a real generator would, got
+the run past 1.2 us, but it then crawled near 4 us and did not finish in
+5 minutes. That change is not in the benches.
 
 In the reduced deck, ``.options pivtol=1e-21`` made an operating point
 converge directly where gmin and source stepping had failed, which points at
