@@ -335,7 +335,7 @@ C {lab_pin.sym} 2820 590 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 2820 560 0 1 {name=l232 lab=vss}
 T {dump phase} 3200 -150 0 0 0.4 0.4 {}
 T {phi_s rises with the acknowledge once phi_h and phi_l are low (break before make) and falls Delay2 after the acknowledge is released. rst holds it low} 3200 -110 0 0 0.25 0.25 {}
-T {the four-high pFET stack is drawn 0.6 um wide so phi_s still rises in a few ns} 3200 -80 0 0 0.25 0.25 {}
+T {the four-high pFET stack is drawn 0.6 um wide: at minimum width, with every input holding it off, its output was too weakly defined for the operating point to converge} 3200 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=Msp0 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 0 0 0 {name=l233 lab=ack_late}
 C {lab_pin.sym} 3220 -30 0 1 {name=l234 lab=vdd}

@@ -31,8 +31,10 @@ What did help: a maximum step of 200 ns for the whole transient. In the
 whole run of 2026-12-20 with it, ``theta_high`` and ``theta_wide`` finished
 at every corner, ``step_decade`` at every corner and ``ramp`` at three of
 them, at 3 to 6 minutes a run instead of under two. ``ramp`` still stopped
-at tt (1.97 ms), early in its linear ramp where events come every 20 us, and
-4 of the 30 mismatch samples of ``theta_high`` stopped too. ``function``
+at tt (1.97 ms), early in its linear ramp where events come every 20 us.
+With 100 ns it passed at tt but stopped at ss_hot (1.84 ms) instead, so the
+failures get rarer with shorter steps but do not go away. 4 of the 30
+mismatch samples of ``theta_high`` stopped too. ``function``
 finishes with a 5 us step because its events follow a light step, while the
 step is still small.
 
@@ -43,8 +45,11 @@ pulled vb_pr and vb_sf to about -0.5 V, because a diode-connected pFET on a
 0.4 V supply cannot carry 20 nA. In a trial, bias sources whose current
 falls away as their node nears ground (vss for the pFET diodes, the supply
 for the nFET diodes), as the output device of a real generator would, got
-the run past 1.2 us, but it then crawled near 4 us and did not finish in
-5 minutes. That change is not in the benches.
+the run past 1.2 us. With the periphery's drivers following the supply as
+well, the run then crawled from about 3.95 us on (supply about 1.3 V),
+where the ON comparator trips during the ramp while the modulator's reset
+switch is still too weak to hold vdm, and it did not finish in 10 minutes.
+Neither change is in the benches yet.
 
 In the reduced deck, ``.options pivtol=1e-21`` made an operating point
 converge directly where gmin and source stepping had failed, which points at
