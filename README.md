@@ -49,7 +49,7 @@ leaf cells. The limits are the specification's, and every open item stands in
 | theta_high_off | 0.6 to 1.6 % | 1.07 to 1.37 % | ss_hot to ss_cold | met |
 | theta_wide_on | 5 to 13 % | 6.65 to 9.54 % | ff_hot to ss_cold | met |
 | theta_wide_off | 5 to 13 % | 8.78 to 11.2 % | ss_hot to ss_cold | met |
-| spread_high_on, spread_high_off | at most 0.25 | 0.013 and 0.011 over the 11 of 30 samples that finish | tt | open |
+| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff; 0.013 and 0.011 computed outside signoff from the figures of the 11 of 30 samples that finish | tt | open |
 | theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.52 % and 0.79 % | tt | printed |
 | noise_front_end | at most 100 uV | 73.5 uV (40.7 to 73.5) | ff_hot | met |
 | ramp_on_count | within 10 % | -0.2 to 4.2 %; no figure at tt | all | open |
