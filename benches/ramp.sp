@@ -34,8 +34,10 @@ shell ln -sf $ROOT/build/aer_ack.so aer_ack.so
 save v(req_on_n) v(req_off_n)
 * The kit's transistor model has no Newton limiting, so a trip or a delay end
 * that falls inside a long step can send the iteration astray for good. A
-* maximum step of 200 ns keeps every one of them inside a short step.
-tran 100n $&t_stop 0 200n
+* maximum step of 200 ns keeps most of them inside a short step; this bench,
+* with an event every 20 us in its linear ramp, stopped at tt with 200 ns
+* and runs with 150 ns.
+tran 100n $&t_stop 0 150n
 wrdata events.dat v(req_on_n) v(req_off_n)
 
 echo "threshold $&threshold" > measure.txt

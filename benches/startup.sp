@@ -9,7 +9,6 @@ Kasdel start-up: supply ramp, reset and the +0.4 step; then a gain change and a 
 .param t_gain = 5.8m
 .param t_high = 6.0m
 .param t_burst = 6.8m
-.param t_reset = 6.808m
 .param t_back = 7.0m
 .param t_again = 7.4m
 .param t_stop = 7.8m
@@ -21,11 +20,10 @@ Kasdel start-up: supply ramp, reset and the +0.4 step; then a gain change and a 
 .csparam t_high = {t_high}
 .csparam t_high_down = {t_high + 400u}
 .csparam t_burst = {t_burst}
-.csparam t_reset = {t_reset}
-.csparam t_quiet_reset = {t_reset + 150u}
 .csparam t_back = {t_back}
 .csparam t_again = {t_again}
 .csparam t_stop = {t_stop}
+.csparam t_powered = 20u
 
 * 10 us supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -33,9 +31,33 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 
 * Periphery resets: held through the ramp, then 100 ns pulses, the shortest
 * the periphery takes; the pixel stretches its own CC-PGA reset.
-vreset rst_n_in 0 pwl(0 0 10.5u 0 10.6u {vdd}
-+ {t_gain} {vdd} {t_gain + 1n} 0 {t_gain + 100n} 0 {t_gain + 101n} {vdd}
-+ {t_reset} {vdd} {t_reset + 1n} 0 {t_reset + 100n} 0 {t_reset + 101n} {vdd})
+vreset rst_n_timed 0 pwl(0 0 10.5u 0 10.6u {vdd}
++ {t_gain} {vdd} {t_gain + 1n} 0 {t_gain + 100n} 0 {t_gain + 101n} {vdd})
+
+* The reset inside a handshake: a 100 ns pulse 80 ns after the first ON
+* request that follows t_burst, while the request or the periphery's
+* acknowledge (65 ns after it) is still low and phi_h is being driven.
+* Taken from the request, so it lands inside the handshake at every corner,
+* however long the channel takes to answer the step.
+varm arm 0 pwl(0 0 {t_burst} 0 {t_burst + 1n} 1)
+abridge_arm [arm] [arm_d] bridge_arm
+.model bridge_arm adc_bridge(in_low = 0.5 in_high = 0.5)
+abridge_req [req_on_n] [req_on_d] bridge_req
+.model bridge_req adc_bridge(in_low = {0.3 * vdd} in_high = {0.7 * vdd})
+afire [arm_d ~req_on_d] fire_d gate_and
+.model gate_and d_and(rise_delay = 1n fall_delay = 1n)
+aone one_d logic_one
+.model logic_one d_pullup
+acatch one_d fire_d NULL NULL caught_d NULL catch
+.model catch d_dff(clk_delay = 1n set_delay = 1n reset_delay = 1n ic = 0)
+astart caught_d pulse_start_d delay_start
+.model delay_start d_buffer(rise_delay = 80n fall_delay = 80n)
+aend caught_d pulse_end_d delay_end
+.model delay_end d_buffer(rise_delay = 180n fall_delay = 180n)
+apulse [pulse_start_d ~pulse_end_d] pulse_d gate_and
+abridge_pulse [pulse_d] [hs_rst] bridge_pulse
+.model bridge_pulse dac_bridge(out_low = 0 out_high = 1 t_rise = 1n t_fall = 1n)
+brst rst_n_in 0 v = v(rst_n_timed) * (1 - v(hs_rst))
 
 * wide range until the gain change, made under reset
 vgain gain_in 0 pwl(0 0 {t_gain + 50n} 0 {t_gain + 51n} {vdd})
@@ -57,17 +79,28 @@ xrig vdd supply 0 iph_ctl gain_in rst_n_in req_on_n req_off_n ack_n rst event_va
 
 .control
 shell ln -sf $ROOT/build/aer_ack.so aer_ack.so
-save v(req_on_n) v(req_off_n) v(ack_n) v(xrig.xchannel.phi_s) v(xrig.xchannel.phi_h) v(xrig.xchannel.phi_l)
-tran 100n $&t_stop 0 5u
+save v(req_on_n) v(req_off_n) v(ack_n) v(hs_rst) v(xrig.xchannel.phi_s) v(xrig.xchannel.phi_h) v(xrig.xchannel.phi_l)
+* The supply starts at 0 V, where every node floats: the operating point
+* fails, and ngspice's fallback, a transient operating point, leaves its
+* 1 pS gmin on every node for the whole run, which pulled the CC-PGA output
+* up at 0.15 V/ms.  So the run starts from every node at 0 V (uic), which is
+* what the chip sees before its supply ramp.
+* The kit's transistor model has no Newton limiting, so a trip or a delay end
+* that falls inside a long step can send the iteration astray for good. A
+* maximum step of 200 ns keeps every one of them inside a short step.
+tran 100n $&t_stop 0 200n uic
 wrdata events.dat v(req_on_n) v(req_off_n)
 
-* the reset must land inside a handshake
-meas tran ack_at_reset find v(ack_n) at = $&t_reset
-meas tran req_on_at_reset find v(req_on_n) at = $&t_reset
-meas tran req_off_at_reset find v(req_off_n) at = $&t_reset
-meas tran phi_s_at_reset find v(xrig.xchannel.phi_s) at = $&t_reset
-meas tran phi_h_at_reset find v(xrig.xchannel.phi_h) at = $&t_reset
-meas tran phi_l_at_reset find v(xrig.xchannel.phi_l) at = $&t_reset
+* the reset must land inside a handshake: read the handshake 5 ns before
+* the reset pulse, which clears it within nanoseconds
+meas tran t_reset when v(hs_rst) = 0.5 rise = 1
+let t_before = t_reset - 5n
+meas tran ack_at_reset find v(ack_n) at = $&t_before
+meas tran req_on_at_reset find v(req_on_n) at = $&t_before
+meas tran req_off_at_reset find v(req_off_n) at = $&t_before
+meas tran phi_s_at_reset find v(xrig.xchannel.phi_s) at = $&t_before
+meas tran phi_h_at_reset find v(xrig.xchannel.phi_h) at = $&t_before
+meas tran phi_l_at_reset find v(xrig.xchannel.phi_l) at = $&t_before
 let busy = 0
 if ack_at_reset < threshold | req_on_at_reset < threshold | req_off_at_reset < threshold
   let busy = 1
@@ -76,6 +109,10 @@ if phi_s_at_reset > threshold | phi_h_at_reset > threshold | phi_l_at_reset > th
   let busy = 1
 end
 echo "handshake_at_reset = $&busy"
+if busy = 0
+  echo "error: the reset did not land inside a handshake"
+end
+let t_quiet_reset = t_reset + 150u
 
 echo "threshold $&threshold" > measure.txt
 echo "count on_events on $&t_settled $&t_wide_down" >> measure.txt
@@ -93,6 +130,8 @@ echo "total quiet_reset_events quiet_reset_on quiet_reset_off" >> measure.txt
 echo "count reset_off_events off $&t_back $&t_again" >> measure.txt
 echo "count reset_on_events on $&t_again $&t_stop" >> measure.txt
 echo "least reset_events_both reset_on_events reset_off_events" >> measure.txt
-echo "overlap overlaps 0 $&t_stop" >> measure.txt
+* from the end of the power-up reset: below it the supply itself is under
+* the threshold, and both request lines with it
+echo "overlap overlaps $&t_powered $&t_stop" >> measure.txt
 .endc
 .end

@@ -9,7 +9,7 @@
 
 .subckt bias_generator supply vss vb_pr vcas vfb vb_sf vb_pga vb_dm vb_cmp vb_d1 vb_d2
 xfront supply vss vb_pr vcas vfb vb_sf bias_front
-xpga vb_pga vss bias_pga
+xpga supply vb_pga vss bias_pga
 xmodulator supply vss vb_dm vb_cmp bias_dm
-xhandshake vb_d1 vb_d2 vss bias_handshake
+xhandshake supply vb_d1 vb_d2 vss bias_handshake
 .ends bias_generator

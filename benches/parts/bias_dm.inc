@@ -1,14 +1,16 @@
 * Bias for the delta modulator and the comparators.  Each gate voltage comes
 * from a diode-connected pFET fed by a fixed current, as the shared generator
 * would make it.  Feed vdd from its own source where channel power is measured.
+* The fixed currents fall off within about 0.1 V of vss (I * tanh(v / 0.1 V)),
+* as a mirror output in triode does; see the front-end bias.
 
 .subckt bias_dm vdd vss vb_dm vb_cmp
 
 * modulator amplifier tail, 80 nA
 xdiode_dm vb_dm vb_dm vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
-iref_dm vb_dm vss 80n
+bref_dm vb_dm vss i = 80n * tanh(v(vb_dm, vss) / 0.1)
 
 * comparator tails, 30 nA
 xdiode_cmp vb_cmp vb_cmp vdd vdd sg13_hv_pmos w=1u l=4u ng=1 m=1
-iref_cmp vb_cmp vss 30n
+bref_cmp vb_cmp vss i = 30n * tanh(v(vb_cmp, vss) / 0.1)
 .ends bias_dm

@@ -14,7 +14,7 @@
 xbias supply vss vb_pr vcas vfb vb_sf vb_pga vb_dm vb_cmp vb_d1 vb_d2 bias_generator
 xreferences supply vref vrefh vrefl vss references_tracking theta = {theta}
 xphotodiode pd vss iph_ctl photodiode inoise = {inoise}
-xperiphery req_on_n req_off_n rst_n_in ack_n rst event_valid event_on error vss periphery
+xperiphery supply req_on_n req_off_n rst_n_in ack_n rst event_valid event_on error vss periphery
 
 * gain driver and column wires
 rgain gain_in gain 2k
