@@ -27,8 +27,7 @@ xwire in vss cparasitic C=10f
 .param gsel=1 vac=0 iac=0 sac=0 offset=0
 
 vsupply vdd 0 {vdd}
-vbias_supply supply 0 {vdd}
-xbias supply vb_pga 0 bias_pga
+xbias vdd vb_pga 0 bias_pga
 xref vref vrefh vrefl 0 references
 vin vsf 0 dc 2.0 ac {sac}
 vgain gain 0 {vdd * gsel}

@@ -25,9 +25,8 @@ xwire in vss cparasitic C=10f
 .ends modulator_load
 
 vsupply vdd 0 {vdd}
-vbias_supply supply 0 {vdd}
-xbias supply vb_pga 0 bias_pga
-xbias_hs supply vb_d1 vb_d2 0 bias_handshake
+xbias vdd vb_pga 0 bias_pga
+xbias_hs vdd vb_d1 vb_d2 0 bias_handshake
 xref vref vrefh vrefl 0 references
 
 * the handshake stretches the periphery reset into rst_pga

@@ -1,6 +1,9 @@
 Kasdel start-up: supply ramp, reset and the +0.4 step; then a gain change and a reset inside a handshake
 .include spice/kasdel_channel.spice
 .include benches/parts/rig.inc
+* The supply ramps from 0 V: bias currents with compliance and periphery
+* drivers on the supply (see the front-end bias)
+.param supply_ramps = 1
 
 .param i_dark = 1n
 .param step = {exp(0.4)}

@@ -3,6 +3,10 @@
 * build/aer_ack.so into its run folder before the first analysis:
 *   shell ln -sf $ROOT/build/aer_ack.so aer_ack.so
 
+* supply_ramps: see the front-end bias.  With 1 the output buffers run from
+* the supply pin, so while the supply ramps no input of the pixel sits above it.
+.param supply_ramps = 0
+
 .subckt periphery supply req_on_n req_off_n rst_n_in ack_n rst event_valid event_on error vss
 
 * channel requests and bench reset in
@@ -43,16 +47,19 @@ alogic [clk_d rst_n_d req_on_d req_off_d] [ack_d rst_d valid_d on_d error_d busy
 * Through the operating point, before the logic has seen its first reset
 * edge, the pixel reset is held and the acknowledge released.  2 ns edges
 * through 2 kohm stand for the periphery's output buffers and the column wire.
-* The buffers run from the channel's supply: their high level is the supply
-* pin's voltage, so while the supply ramps no input of the pixel sits above it.
 apower_on_rst [rst_d ~start_d] rst_held clock_or
 apower_on_ack [ack_d ~start_d] ack_held clock_or
-abridge_out [ack_held rst_held] [ack_level rst_level] bridge_drive
 * An unknown level drives high: reset held and acknowledge released, the
 * safe state, so the first analog solve sees no half-level logic.
+.if (supply_ramps == 1)
+abridge_out [ack_held rst_held] [ack_level rst_level] bridge_drive
 .model bridge_drive dac_bridge(out_low = 0 out_high = 1 out_undef = 1 t_rise = 2n t_fall = 2n)
 back ack_n_s vss v = v(ack_level) * v(supply, vss)
 brst rst_s vss v = v(rst_level) * v(supply, vss)
+.else
+abridge_out [ack_held rst_held] [ack_n_s rst_s] bridge_drive
+.model bridge_drive dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd} t_rise = 2n t_fall = 2n)
+.endif
 rack ack_n_s ack_n 2k
 rrst rst_s rst 2k
 

@@ -38,18 +38,29 @@ mismatch samples of ``theta_high`` stopped too. ``function``
 finishes with a 5 us step because its events follow a light step, while the
 step is still small.
 
-The start-up bench is a different case. It stops when the supply ramp
-passes about 0.4 V, and it does so with a maximum step of 5 ns too, so it is
-not a step-size problem. At that point the bench's ideal bias currents have
-pulled vb_pr and vb_sf to about -0.5 V, because a diode-connected pFET on a
-0.4 V supply cannot carry 20 nA. In a trial, bias sources whose current
-falls away as their node nears ground (vss for the pFET diodes, the supply
-for the nFET diodes), as the output device of a real generator would, got
-the run past 1.2 us. With the periphery's drivers following the supply as
-well, the run then crawled from about 3.95 us on (supply about 1.3 V),
-where the ON comparator trips during the ramp while the modulator's reset
-switch is still too weak to hold vdm, and it did not finish in 10 minutes.
-Neither change is in the benches yet.
+The start-up bench was a different case: it stopped in its supply ramp
+because its ideal bias currents pulled two bias lines below ground, and then
+because of a gmin that ngspice's fallback operating point leaves on every
+node. The design failure note "Start-up bench: a transient operating point
+leaves gmin on every node" has both and their fixes; the bench now runs with
+the 200 ns step as well.
+
+``ramp`` stopped at tt with 200 ns (1.97 ms), and with the start-up bench's
+bias sources and drivers in every bench it stopped there at 1.59 ms instead,
+while ``theta_wide`` then stopped at tt (0.31 ms), where it had finished
+before. The other benches therefore keep their ideal bias currents and
+drivers (``supply_ramps = 0``), which leaves their netlists and their runs as
+they were, and ``ramp`` runs with 150 ns, with which it finished at all four
+corners. At ss_cold it then counted one OFF event in the ramp, at 1.2641 ms,
+followed by two ON events 1.1 and 2.3 us later. The same pattern came at
+ss_hot in a trial run with the start-up bench's parts, and a rerun of that
+deck to 1.6705 ms with the handshake's nodes saved showed it: the OFF request
+latch set within one time step of about 5 ns, with the OFF comparator's
+output at 0 V, Delay1 idle and its trigger low, and vdm 7 mV above vrefh,
+where the ON comparator was about to trip. Nothing in the circuit drives that
+latch then, so we take it for a failure of the iteration that lands a latch
+in its other state (as in the design failure note "Request latches set
+together"); it stays a listed miss.
 
 In the reduced deck, ``.options pivtol=1e-21`` made an operating point
 converge directly where gmin and source stepping had failed, which points at

@@ -23,10 +23,12 @@ from all nodes at 0 V (``uic``) held the CC-PGA output at 1.6499 V through the
 settling and made no event until the light step.
 
 Fix: the start-up bench starts its transient with ``uic``, which is also the
-physical state before a supply ramp. Its bias sources fall off within 0.1 V of
-their rail and the periphery's drivers follow the supply, so no bias is pulled
-below ground and no input of the pixel sits above the supply while it ramps
-(without these the run stopped when the supply passed 0.4 V and 1.19 V).
+physical state before a supply ramp. It also sets ``supply_ramps = 1``, with
+which the bench bias currents fall off within 0.1 V of their rail and the
+periphery's drivers follow the supply, so no bias is pulled below ground and
+no input of the pixel sits above the supply while it ramps (without these the
+run stopped when the supply passed 0.4 V, and with the bias sources alone
+when it passed 1.19 V).
 
 Other runs: in the whole run of 2026-12-20 a transient operating point was used
 by the 15 mismatch samples of ``theta_high`` whose operating point failed
