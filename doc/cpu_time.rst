@@ -1,9 +1,10 @@
 CPU time of the CI run
 ======================
 
-The table comes from one whole ``signoff run signoff/kasdel.toml`` of this
-tree on 2026-12-20 on an 8-core machine, which took 17 min 31 s of wall time
-and 126 CPU-minutes (``time`` around the command). signoff does not report
+The table comes from one ``.ci/run`` of this tree on a clean clone on
+2026-12-20 on an 8-core machine, which took 22 min 50 s of wall time and
+156 CPU-minutes (``time`` around the whole run, the build and the tests
+included). signoff does not report
 the CPU time of each run, so the time of a run below is the wall time
 between its deck and its last output file. Each run is one ngspice thread,
 and with eight of them at once the wall time is close to the CPU time.
@@ -17,51 +18,52 @@ and with eight of them at once the wall time is close to the CPU time.
      - How the runs ended
    * - theta_high
      - 4 + 1 at 180 mV + 30 samples
-     - 183, 212, 207, 181; 310 at 180 mV; 2,918 s for the 30 samples, 194 to 268 s for those that finished
+     - 232, 257, 257, 236; 325 at 180 mV; 2,778 s for the 30 samples, 201 to 235 s for those that finished
      - finished, except 15 samples whose operating point failed and 4 that stopped with "timestep too small"
    * - theta_wide
      - 4
-     - 168, 219, 207, 197
+     - 203, 225, 222, 223
      - finished
    * - ramp
      - 4
-     - 224, 352, 359, 373
-     - finished, except tt ("timestep too small" at 1.97 ms)
+     - 372, 421, 418, 399
+     - finished (150 ns maximum step)
    * - step_decade
      - 4
-     - 312, 367, 342, 307
+     - 355, 377, 362, 339
      - finished
    * - function
      - 4
-     - 34, 43, 39, 30
+     - 45, 54, 49, 45
      - finished
    * - startup
      - 4
-     - 7, 10, 5, 4
-     - "timestep too small" in the supply ramp at every corner
+     - 305, 305, 329, 333
+     - finished
    * - pga_reset
      - 4
-     - 24, 21, 21, 23
+     - 24, 24, 23, 18
      - finished
    * - modulator_step
      - 4
-     - 18, 22, 22, 18
+     - 21, 20, 19, 21
      - finished
    * - power
      - 1
-     - 5
+     - 4
      - finished
    * - noise, dark and the three loop benches
      - 4 each
      - 3 at most
      - finished
 
-The contrast-threshold, ramp and decade-step benches run with a maximum
-step of 200 ns (see the design failure note on event transients), so about
-half of their 20,000 to 50,000 time points are there only to keep the step
-short, at about 8 ms a point. That puts them over the 2-minute budget of a
-run and the whole run over its 120 CPU-minutes, most of it in the 30
-mismatch samples. ``function`` keeps the 5 us step, and there an event
+The contrast-threshold, decade-step and start-up benches run with a maximum
+step of 200 ns and the ramp bench with 150 ns (see the design failure note on
+event transients), so about half of their 20,000 to 50,000 time points are
+there only to keep the step short, at about 8 ms a point. That puts them over
+the 2-minute budget of a run and the whole run over its 120 CPU-minutes, most
+of it in the 30 mismatch samples. The start-up bench spends 7.8 ms of
+simulated time at that step. ``function`` keeps the 5 us step, and there an event
 costs about 400 points: the points gather in four bursts of about 100, at
 the request, at the acknowledge with the dump, at the acknowledge release
 and at the end of Delay2, where the logic gates switch one after another in

@@ -24,7 +24,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - fatal
      - Reset switch across the CC-PGA feedback, closed while ``rst`` is high.
      - ``startup`` at every corner, wide and high range
-     - see ``startup`` in the results table
+     - 3 to 4 events for the +0.4 step after the supply ramp, every corner, met
    * - 2
      - An exponential pseudo-resistor leaks about 5 pA with the 0.55 to 0.8 V
        that the 1 to 10 nA ramp leaves across it, so a third of the ON events
@@ -82,13 +82,13 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - minor
      - Gain changes only under reset.
      - ``startup`` case with a gain change under reset
-     - see ``startup``
+     - no event at constant light after the gain change, 2 to 3 events for the high-range step after it, every corner, met
    * - 10
      - A reset inside a handshake dumps a delta that no event reports.
      - minor
      - ``rst`` holds phi_h, phi_l and phi_s low; the next event recharges Crst.
      - ``startup`` case with a reset inside a handshake
-     - see ``startup``
+     - 3 events for the step after a reset that lands in a handshake (phi_s high, ack_n low), every corner, met
    * - 11
      - A decade light step in the wide range asks the modulator for ten times
        its swing; while its output sits at a rail, each Crst dump carries more
@@ -107,7 +107,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        plate to vref, both on ``rst_dm``, released about 10 us after the
        CC-PGA reset.
      - own rows ``startup_quiet_after_gain`` and ``startup_quiet_after_reset``
-     - see ``startup``
+     - no event at constant light after either reset, every corner, met
    * - 13
      - A periphery reset of five clocks leaves the CC-PGA at a rail.
      - serious
@@ -115,8 +115,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        the width of ``rst``.
      - ``startup`` runs its later resets at 100 ns; own row
        ``pga_reset_margin``
-     - stretch 1.40 to 2.32 times the settling (see 21); ``startup`` gives no
-       figure yet
+     - stretch 1.40 to 2.32 times the settling (see 21); ``startup`` after
+       the 100 ns resets: 2 to 3 events for the high-range step, met
    * - 14
      - The bench photodiode (dantenna) leaked 23 to 162 pA through its
        breakdown fit, against the 100 pA background, which cut the contrast
@@ -134,8 +134,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        state of the cell; the periphery acknowledges two requests together and
        flags the error.
      - own rows ``*_overlaps`` in every event bench
-     - 0 in every event bench wherever it gives a figure (``ramp`` has none
-       at tt, ``startup`` none at all)
+     - 0 in every event bench at every corner
    * - 16
      - A comparator still tripped when phi_s falls sends a second event.
      - serious
@@ -154,8 +153,9 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        period; smaller handshake (82 transistors instead of 116).
      - the CPU table ("CPU time of the CI run")
      - the reset now costs almost nothing and an event about 400 points, but
-       the event benches need a 200 ns maximum step against Newton
-       divergence, so a run takes 3 to 6 minutes (listed as ``cpu_budget``)
+       the event benches need a 200 ns maximum step (150 ns in ``ramp``)
+       against Newton divergence, so a run takes 3.4 to 7 minutes (listed as
+       ``cpu_budget``)
    * - 18
      - ``loop_pga`` at ss_hot found no true operating point.
      - serious
@@ -209,5 +209,4 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 352 to 373 s where it finishes, over the budget
-       (listed)
+     - ``ramp`` takes 372 to 421 s, over the budget (listed)

@@ -37,9 +37,9 @@ threshold is therefore
 
 Nothing is drawn yet, so every figure comes from the schematic netlists of the
 leaf cells. The limits are the specification's, and every open item stands in
-`signoff/pending` with its reason. All figures below come from one whole
-`signoff run signoff/kasdel.toml` of this tree on 2026-12-20 (the run that
-`make check` repeats).
+`signoff/pending` with its reason. All figures below come from one `.ci/run` of this
+tree on a clean clone on 2026-12-20, whose last step is the whole
+`signoff run signoff/kasdel.toml` (the run that `make check` repeats).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -52,28 +52,29 @@ leaf cells. The limits are the specification's, and every open item stands in
 | spread_high_on, spread_high_off | at most 0.25 | no figure from signoff; 0.013 and 0.011 computed outside signoff from the figures of the 11 of 30 samples that finish | tt | open |
 | theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.52 % and 0.79 % | tt | printed |
 | noise_front_end | at most 100 uV | 73.5 uV (40.7 to 73.5) | ff_hot | met |
-| ramp_on_count | within 10 % | -0.2 to 4.2 %; no figure at tt | all | open |
-| ramp_no_off | no OFF event | 0; no figure at tt | all | open |
+| ramp_on_count | within 10 % | -0.2 to 8.3 % | ff_hot to ss_cold | met |
+| ramp_no_off | no OFF event | 1 event at ss_cold, 0 at the other corners | ss_cold | open |
 | static_power | at most 1.5 uW | 0.847 uW | tt | met |
 | loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
 | loop_pga | at least 45 deg | 51.4 deg (51.4 to 55.8) | ff_hot | met |
 | loop_modulator | at least 45 deg | 79.7 deg (79.7 to 81.8) | ss_cold | met |
-| startup | at least 2 events | no figure | all | open |
+| startup | at least 2 events | 3 to 4 events | all | met |
 | photodiode_dark (own) | at most 3 pA | 2.50 pA (1.98 to 2.50) | ss_hot | met |
 | comparator_release (own) | at most 0.33 us | 0.266 us (0.234 to 0.266) | ff_hot | met |
 | modulator_residue (own) | at most 1 % | 0.63 % (0.25 to 0.63) | ss_hot | met |
 | pga_reset_margin (own) | at least 1.3 | 1.40 (1.40 to 2.32) | ff_hot | met |
 | step_decade_up, step_decade_down (own) | within 10 % | -25 to -32 % and -18 to -24 % | all | open |
-| overlap rows (own) | 0 | 0 wherever a figure exists | all | met except ramp and startup, which lack figures |
+| startup rows after a gain change and a reset (own) | at least 2 events, and no event at constant light | 2 to 3 events; 0 events | all | met |
+| overlap rows (own) | 0 | 0 | all | met |
 | theta_high_wrong_off (own) | 0 | 1 event at ss_cold | ss_cold | open |
 | other wrong-polarity rows (own) | 0 | 0 | all | met |
 | model, logic and flow rows | see the limits file | not built yet | | open |
 
-The event benches run with a maximum step of 200 ns, because with the
-kit's transistor model a handshake gate that switches inside a long step
-can send Newton astray for good. That makes a contrast-threshold run take
-about 3 minutes and a ramp or decade-step run 5 to 6, over the 2-minute
-budget. The design failure note "Event transients stop with timestep too
+The event benches run with a maximum step of 200 ns (150 ns in the ramp
+bench), because with the kit's transistor model a handshake gate that
+switches inside a long step can send Newton astray for good. That makes a
+contrast-threshold run take about 4 minutes and a ramp, decade-step or
+start-up run 5 to 7, over the 2-minute budget. The design failure note "Event transients stop with timestep too
 small" says what was found and tried, and the CPU table in `doc/` has the
 time of every run.
 
