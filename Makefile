@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim function test check clean
+.PHONY: all netlists cosim function test check crossed clean
 all: netlists cosim function
 
 netlists: $(NETLISTS)
@@ -38,6 +38,11 @@ test:
 
 check: netlists cosim test
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossed corners, outside CI; the
+# results are kept in doc/crossed_corners.rst
+crossed: netlists cosim
+	signoff run corners/crossed.toml
 
 clean:
 	rm -rf build

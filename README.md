@@ -94,6 +94,11 @@ then `signoff run signoff/kasdel.toml`. The last line of that run is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason.
 
+`make crossed` runs each block's shortest bench at the corners that cross
+the locked ones (fast transistors at 3.0 V, slow with best-case passives and
+so on). It is not part of CI, and its last results are in
+`doc/crossed_corners.rst`.
+
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols |
@@ -101,5 +106,6 @@ failing item stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks, shared bench parts in `parts/`, the event measurement `events.tcl` |
 | `rtl/` | `aer_ack.sv` and its d_cosim shell |
 | `signoff/` | configuration, the locked limits and the pending list |
+| `corners/` | configuration of the crossed corners, run outside CI by `make crossed` |
 | `tests/` | tests of the measurement scripts |
 | `doc/` | design review, CPU table, design failure notes |
