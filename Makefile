@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim function test check crossed clean
+.PHONY: all netlists cosim function logic flow test check crossed clean
 all: netlists cosim function
 
 netlists: $(NETLISTS)
@@ -32,6 +32,13 @@ build/aer_ack.so: $(RTL)
 
 function: netlists cosim
 	signoff sim $(CONFIG) function --corner tt
+
+logic:
+	tclsh rtl/run_logic.tcl
+
+# acknowledge logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/run.tcl
 
 test:
 	tclsh tests/run.tcl

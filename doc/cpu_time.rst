@@ -71,3 +71,7 @@ steps of 10 to 30 ps. The periphery clock reaches the analog side once a
 period instead of twice (see the note on the periphery logic), and the
 bench reset lasts three clocks instead of 5 us, which removed the 2,200
 points that the old reset cost.
+
+The ``logic`` and ``flow`` benches came after that run. Alone, with
+``signoff sim`` on the same tree, ``logic`` took a few seconds and ``flow``
+1 min 34 s of wall time and 1.8 CPU-minutes (the flow runs on two threads).

@@ -5,6 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches events.tcl]
+source [file join $root rtl run_logic.tcl]
+source [file join $root flow run.tcl]
 
 set passed 0
 set failed 0
@@ -227,6 +229,145 @@ test empty_recipe_fails {
     set folder [scratch]
     waveform $folder [growing_pulses 1.005e-3 4 1e-3] {}
     must_fail {measure $folder "threshold 1.65\n"} "*asks for no figure*"
+}
+
+# logic bench output
+
+proc logic_case {name} {
+    return [logic::read_log [file join $::here cases logic $name]]
+}
+
+test logic_known_answer {
+    lassign [logic::parse [logic_case handshake.log]] checks failures
+    near $checks 40 0
+    near $failures 1 0
+    lassign [logic::total [list [logic_case handshake.log] [logic_case reset.log]]] checks failures
+    near $checks 57 0
+    near $failures 3 0
+}
+
+test logic_clean_bench {
+    lassign [logic::parse "RESULT checks 352 failures 0\n"] checks failures
+    near $checks 352 0
+    near $failures 0 0
+}
+
+test logic_missing_log_fails {
+    must_fail {logic::read_log [file join [scratch] aer_ack_tb.log]} "cannot read*"
+}
+
+test logic_empty_output_fails {
+    must_fail {logic::parse ""} "no RESULT line"
+}
+
+test logic_stopped_bench_fails {
+    must_fail {logic::total [list [logic_case handshake.log] [logic_case stopped.log]]} "no RESULT line"
+}
+
+test logic_garbled_count_fails {
+    must_fail {logic::parse [logic_case garbled.log]} "not a count: 4O"
+}
+
+test logic_unlisted_failure_fails {
+    must_fail {logic::parse [logic_case unlisted.log]} "2 failures counted but 1 listed"
+}
+
+test logic_no_check_fails {
+    must_fail {logic::parse "RESULT checks 0 failures 0\n"} "*made no check"
+}
+
+test logic_compile_error_fails {
+    set folder [scratch]
+    must_fail {logic::run_bench broken_tb [list [file join $::here cases logic broken.sv]] $folder} "iverilog exited with *"
+}
+
+# started where there are no sources, the script must exit non-zero
+test logic_script_exits_nonzero {
+    set folder [scratch]
+    set start [pwd]
+    cd $folder
+    set status [catch {exec tclsh [file join $::root rtl run_logic.tcl] 2>@1} output]
+    cd $start
+    if {$status == 0} {
+        error "exited 0 with: $output"
+    }
+    if {![string match "run_logic.tcl: iverilog exited with *" $output] || [string match "*checks =*" $output]} {
+        error "failed for another reason: $output"
+    }
+}
+
+# flow figures
+proc slack_table {rows} {
+    set folder [scratch]
+    set path [file join $folder 6_corner_slack.rpt]
+    write $path "corner check slack_ns\n[join $rows \n]\n"
+    return $path
+}
+
+test flow_slack_known_answer {
+    set worst [flow::corner_slack [file join $::here cases flow corner_slack.rpt] {slow fast}]
+    near [dict get $worst setup] 1.25 1e-9
+    near [dict get $worst hold] 0.15 1e-9
+}
+
+test flow_slack_worst_corner_in_both_orders {
+    set first [slack_table {{slow setup -0.2500} {slow hold 0.0300} {fast setup 0.5000} {fast hold -0.0100}}]
+    set second [slack_table {{fast setup -0.2500} {fast hold 0.0300} {slow setup 0.5000} {slow hold -0.0100}}]
+    foreach path [list $first $second] {
+        set worst [flow::corner_slack $path {slow fast}]
+        near [dict get $worst setup] -0.25 1e-9
+        near [dict get $worst hold] -0.01 1e-9
+    }
+}
+
+test flow_slack_garbled_fails {
+    must_fail {flow::corner_slack [file join $::here cases flow garbled_slack.rpt] {slow fast}} "*unparsed line*"
+}
+
+test flow_slack_missing_corner_fails {
+    set path [slack_table {{slow setup 1.2500} {slow hold 0.4000}}]
+    must_fail {flow::corner_slack $path {slow fast}} "*no setup slack at fast*"
+}
+
+test flow_slack_untimed_fails {
+    set path [slack_table {{slow setup 1.2500} {slow hold 0.4000} {fast setup 1000000000000000019884624838656.0000} {fast hold 0.1500}}]
+    must_fail {flow::corner_slack $path {slow fast}} "*no timed path for setup at fast*"
+}
+
+test flow_slack_without_table_fails {
+    set folder [scratch]
+    write [file join $folder empty.rpt] ""
+    must_fail {flow::corner_slack [file join $folder empty.rpt] {slow fast}} "*no slack table*"
+}
+
+test flow_slack_missing_file_fails {
+    set folder [scratch]
+    must_fail {flow::corner_slack [file join $folder 6_corner_slack.rpt] {slow fast}} "cannot read*"
+}
+
+test flow_route_known_answer {
+    near [flow::route_violations [file join $::here cases flow route.json]] 5 0
+}
+
+test flow_route_garbled_fails {
+    must_fail {flow::route_violations [file join $::here cases flow garbled_route.json]} "*not valid JSON*"
+}
+
+test flow_route_without_count_fails {
+    set folder [scratch]
+    write [file join $folder 5_2_route.json] "{\"detailedroute__route__wirelength\": 1450}\n"
+    must_fail {flow::route_violations [file join $folder 5_2_route.json]} "*no detailedroute__route__drc_errors*"
+}
+
+test flow_route_negative_count_fails {
+    set folder [scratch]
+    write [file join $folder 5_2_route.json] "{\"detailedroute__route__drc_errors\": -1}\n"
+    must_fail {flow::route_violations [file join $folder 5_2_route.json]} "*is \"-1\"*"
+}
+
+test flow_route_missing_file_fails {
+    set folder [scratch]
+    must_fail {flow::route_violations [file join $folder 5_2_route.json]} "cannot read*"
 }
 
 puts "[llength $missed] known misses: [join $missed {, }]"

@@ -1,0 +1,6 @@
+# Timing repair against the built tree
+set ::clock_tree_built 1
+read_sdc $::env(AER_ACK_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -35,8 +35,8 @@ threshold is therefore
 
 ## Results
 
-Nothing is drawn yet, so every figure comes from the schematic netlists of the
-leaf cells. The limits are the specification's, and every open item stands in
+No analog cell is drawn yet, so every analog figure comes from the schematic
+netlists of the leaf cells. The limits are the specification's, and every open item stands in
 `signoff/pending` with its reason. All figures below come from one `.ci/run` of this
 tree on a clean clone on 2026-12-20, whose last step is the whole
 `signoff run signoff/kasdel.toml` (the run that `make check` repeats).
@@ -68,7 +68,15 @@ tree on a clean clone on 2026-12-20, whose last step is the whole
 | overlap rows (own) | 0 | 0 | all | met |
 | theta_high_wrong_off (own) | 0 | 1 event at ss_cold | ss_cold | open |
 | other wrong-polarity rows (own) | 0 | 0 | all | met |
-| model, logic and flow rows | see the limits file | not built yet | | open |
+| logic_failures, logic_checks | no failure in at least 50 checks | 0 failures in 352 checks | | met |
+| flow_setup_slack | at least 0 ns | 0.914 ns | slow | met |
+| flow_hold_slack | at least 0 ns | 0.111 ns | fast | met |
+| flow_violations | 0 | 0 | | met |
+| model rows | see the limits file | not built yet | | open |
+
+The logic and flow rows were added after that run. Their figures come from
+the `.ci/run` of the commit that added them, where the `flow` bench took
+about 2 minutes.
 
 The event benches run with a maximum step of 200 ns (150 ns in the ramp
 bench), because with the kit's transistor model a handshake gate that
@@ -81,10 +89,12 @@ time of every run.
 ## Building and checking
 
 The project needs `signoff`, the sign-off command installed on every machine
-here, with ngspice 45, xschem, Verilator and the IHP SG13G2 kit under
-`$PDK_ROOT`. Two commands set up and check everything:
+here, with ngspice 45, xschem, Verilator, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad, yosys and KLayout)
+and the IHP SG13G2 kit under `$PDK_ROOT`. Two commands set up and check
+everything:
 
-    apt-get install -y tcl make g++
+    apt-get install -y tcl tcllib make g++ python3 python3-yaml time
     make check
 
 `make` netlists the leaf cells from xschem, builds the acknowledge logic for
@@ -93,6 +103,16 @@ ngspice's d_cosim with Verilator and runs the function bench at typical.
 then `signoff run signoff/kasdel.toml`. The last line of that run is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason.
+
+`make logic` runs the acknowledge logic's Icarus benches alone. The
+self-checking bench drives `aer_ack` from a behavioural pixel with a clock
+gated as in the periphery, and the reset test fails on any unknown output
+once `rst_n` is low. The script prints the failures and checks summed over
+both, which are the figures of the `logic` bench in the configuration.
+
+`make flow` takes the acknowledge logic through the stock OpenROAD flow and
+prints its figures (see below). signoff runs the same script as the `flow`
+bench.
 
 `make crossed` runs each block's shortest bench at the corners that cross
 the locked ones (fast transistors at 3.0 V, slow with best-case passives and
@@ -104,8 +124,40 @@ so on). It is not part of CI, and its last results are in
 | `xschem/` | leaf cells and their symbols |
 | `spice/kasdel_channel.spice` | channel top level |
 | `benches/` | ngspice decks, shared bench parts in `parts/`, the event measurement `events.tcl` |
-| `rtl/` | `aer_ack.sv` and its d_cosim shell |
+| `rtl/` | `aer_ack.sv`, its d_cosim shell, its Icarus benches with the behavioural pixel, and `run_logic.tcl` |
+| `flow/` | OpenROAD flow configuration, constraints and script for `aer_ack` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `corners/` | configuration of the crossed corners, run outside CI by `make crossed` |
-| `tests/` | tests of the measurement scripts |
+| `tests/` | tests of the measurement scripts, and the planted faults in `faults/` |
 | `doc/` | design review, CPU table, design failure notes |
+
+## Acknowledge logic flow
+
+`flow/run.tcl` runs the stock OpenROAD-flow-scripts flow on `rtl/aer_ack.sv`
+for the ihp-sg13g2 platform, from synthesis to the routed GDS, with
+`flow/config.mk` and two threads. It starts from an empty `build/flow` every
+time and takes about 2 minutes. From the routed and extracted design it then
+prints three figures:
+
+| Figure | Meaning |
+|---|---|
+| `setup_slack_ns` | worst setup or recovery slack over the slow and fast corners |
+| `hold_slack_ns` | worst hold slack over the slow and fast corners |
+| `route_violations` | DRC violations left by the detailed router |
+
+The flow repairs timing at both corners (`CORNERS = slow fast`) with a hold
+margin of 0.1 ns. The constraints in `flow/aer_ack.sdc` are:
+
+| Ports | Constraint |
+|---|---|
+| `clk` | 20 ns (50 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| `rst_n`, `req_on_n`, `req_off_n` | asynchronous, 2 ns at most to the first flops, no hold or removal check |
+| `ack_n`, `pixel_rst`, `event_valid`, `event_on`, `error` | output delay 4 ns (max) and 0 ns (min), 10 fF load |
+
+Every input is driven by an `sg13g2_buf_4`, and cell and net delays are
+derated by 5 % early and late. Port delays count from the mean clock arrival
+at the registers (signoff's `sdc.tcl`), so timing repair waits until the
+clock tree is built and the SDC is read again (`flow/post_cts.tcl`). Note
+that the worst setup slack is set by the 2 ns bound on `rst_n` to the flops'
+reset pins at the slow corner, not by the clock period. The output paths have
+about 15 ns of slack there.
