@@ -38,10 +38,10 @@ vreset rst_n_timed 0 pwl(0 0 10.5u 0 10.6u {vdd}
 + {t_gain} {vdd} {t_gain + 1n} 0 {t_gain + 100n} 0 {t_gain + 101n} {vdd})
 
 * The reset inside a handshake: a 100 ns pulse 80 ns after the first ON
-* request that follows t_burst, while the request or the periphery's
-* acknowledge (65 ns after it) is still low and phi_h is being driven.
-* Taken from the request, so it lands inside the handshake at every corner,
-* however long the channel takes to answer the step.
+* request that follows t_burst, while the periphery's acknowledge (65 ns
+* after the request) is still low and Crst is being dumped.  Taken from the
+* request, so it lands inside the handshake at every corner, however long
+* the channel takes to answer the step.
 varm arm 0 pwl(0 0 {t_burst} 0 {t_burst + 1n} 1)
 abridge_arm [arm] [arm_d] bridge_arm
 .model bridge_arm adc_bridge(in_low = 0.5 in_high = 0.5)

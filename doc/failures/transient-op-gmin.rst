@@ -5,8 +5,9 @@ The start-up bench ramps the supply from 0 V. At 0 V every transistor is off
 and almost every node floats, so the operating point fails its Newton
 iteration, gmin stepping and source stepping, and ngspice falls back to a
 transient operating point ("Transient op started" in the run log). The
-transient that follows then keeps a conductance of 1 pS from every node to
-ground for its whole length.
+transient that follows then behaves as if about 1 pS held every node to
+ground for its whole length, which we take to be the gmin that the
+transient operating point leaves in place.
 
 What it did: the middle node of the CC-PGA's pseudo-resistor, left near the
 supply by the ramp, fell at 0.8 V/ms through that conductance, and through its
