@@ -14,16 +14,12 @@
 # An event is a falling edge of its request line.  Figures are printed as
 # "NAME = value" in the order given.
 
+source [file join [file dirname [file normalize [info script]]] read_text.tcl]
+
 namespace eval events {}
 
 proc events::read_words {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [split $text "\n"]
+    return [split [files::read_text $path] "\n"]
 }
 
 proc events::read_waveforms {path} {

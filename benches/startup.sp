@@ -133,6 +133,15 @@ echo "total quiet_reset_events quiet_reset_on quiet_reset_off" >> measure.txt
 echo "count reset_off_events off $&t_back $&t_again" >> measure.txt
 echo "count reset_on_events on $&t_again $&t_stop" >> measure.txt
 echo "least reset_events_both reset_on_events reset_off_events" >> measure.txt
+* events of the wrong polarity in each step
+echo "count wrong_off_wide off $&t_settled $&t_wide_down" >> measure.txt
+echo "count wrong_on_wide on $&t_wide_down $&t_gain" >> measure.txt
+echo "count wrong_off_high off $&t_high $&t_high_down" >> measure.txt
+echo "count wrong_on_high on $&t_high_down $&t_burst" >> measure.txt
+echo "count wrong_on_reset on $&t_back $&t_again" >> measure.txt
+echo "count wrong_off_reset off $&t_again $&t_stop" >> measure.txt
+echo "total wrong_on_events wrong_on_wide wrong_on_high wrong_on_reset" >> measure.txt
+echo "total wrong_off_events wrong_off_wide wrong_off_high wrong_off_reset" >> measure.txt
 * from the end of the power-up reset: below it the supply itself is under
 * the threshold, and both request lines with it
 echo "overlap overlaps $&t_powered $&t_stop" >> measure.txt

@@ -2,24 +2,15 @@
 # Stock ORFS flow on the acknowledge logic, with its slack and route figures
 
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches read_text.tcl]
 
 namespace eval flow {
     variable corners {slow fast}
 }
 
-proc flow::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Worst setup and hold slack over the corners in corner_slack.tcl's report
 proc flow::corner_slack {path corners} {
-    set lines [split [string trim [read_text $path]] "\n"]
+    set lines [split [string trim [files::read_text $path]] "\n"]
     if {[string trim [lindex $lines 0]] ne "corner check slack_ns"} {
         error "$path: no slack table"
     }
@@ -58,7 +49,7 @@ proc flow::corner_slack {path corners} {
 # Violations left by the last pass of the detailed router
 proc flow::route_violations {path} {
     set key detailedroute__route__drc_errors
-    set text [read_text $path]
+    set text [files::read_text $path]
 
     # json2dict alone reads "x1" as 1 and ignores trailing text
     if {[catch {json::validate $text} valid] || !$valid || [catch {json::json2dict $text} metrics]} {
@@ -95,7 +86,7 @@ proc flow::run {root} {
     if {[catch {exec {*}$command >& $log} message]} {
         set tail ""
         if {[file readable $log]} {
-            set tail [join [lrange [split [string trim [read_text $log]] "\n"] end-19 end] "\n"]
+            set tail [join [lrange [split [string trim [files::read_text $log]] "\n"] end-19 end] "\n"]
         }
         error "the flow failed ($message), log $log:\n$tail"
     }

@@ -14,29 +14,10 @@ module aer_ack_reset_tb;
     logic event_on;
     logic error;
 
-    aer_ack dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .req_on_n   (req_on_n),
-        .req_off_n  (req_off_n),
-        .ack_n      (ack_n),
-        .pixel_rst  (pixel_rst),
-        .event_valid(event_valid),
-        .event_on   (event_on),
-        .error      (error)
-    );
+    aer_ack dut (.*);
 
     // counts
-    int checks   = 0;
-    int failures = 0;
-
-    task automatic check(input bit condition, input string what);
-        checks++;
-        if (!condition) begin
-            failures++;
-            $display("FAIL %0.1f ns: %s", $realtime, what);
-        end
-    endtask
+    `include "bench_check.svh"
 
     function automatic bit at_reset_values();
         return ack_n === 1'b1 && pixel_rst === 1'b1 && event_valid === 1'b0 && event_on === 1'b0 && error === 1'b0;
@@ -115,6 +96,8 @@ module aer_ack_reset_tb;
     endtask
 
     task automatic release_and_run(input string name);
+        in_reset  = 1'b0;
+        clk       = 1'b0;
         rst_n     = 1'b1;
         req_on_n  = 1'b1;
         req_off_n = 1'b1;
@@ -147,10 +130,7 @@ module aer_ack_reset_tb;
         phase("reset with the clock and the requests unknown");
 
         clk = 1'b0;
-        repeat (10) begin
-            #10 clk = 1'b1;
-            #10 clk = 1'b0;
-        end
+        clock_cycles(10);
         phase("reset with the clock running and the requests unknown");
 
         req_on_n  = 1'bz;
@@ -165,9 +145,6 @@ module aer_ack_reset_tb;
 
         scramble(2000.0);
         phase("reset with every input toggling at random");
-        in_reset = 1'b0;
-
-        clk = 1'b0;
         release_and_run("first release");
 
         // Unknown requests after release leave the synchronisers unknown,
@@ -183,9 +160,6 @@ module aer_ack_reset_tb;
         in_reset = 1'b1;
         scramble(1000.0);
         phase("second reset with every input toggling at random");
-        in_reset = 1'b0;
-
-        clk = 1'b0;
         release_and_run("second release");
 
         // a 2 ns reset with the clock stopped keeps pixel_rst until clocked

@@ -39,17 +39,7 @@ module aer_ack_tb;
     assign req_off_n = pixel_off_n & ~extra_off;
     assign clock_enable = !rst_n || pixel_rst || !ack_n || !req_on_n || !req_off_n;
 
-    aer_ack dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .req_on_n   (req_on_n),
-        .req_off_n  (req_off_n),
-        .ack_n      (ack_n),
-        .pixel_rst  (pixel_rst),
-        .event_valid(event_valid),
-        .event_on   (event_on),
-        .error      (error)
-    );
+    aer_ack dut (.*);
 
     pixel_model pixel (
         .ack_n    (ack_n),
@@ -59,17 +49,8 @@ module aer_ack_tb;
     );
 
     // counts
-    int checks   = 0;
-    int failures = 0;
+    `include "bench_check.svh"
     bit reported = 1'b0;
-
-    task automatic check(input bit condition, input string what);
-        checks++;
-        if (!condition) begin
-            failures++;
-            $display("FAIL %0.1f ns: %s", $realtime, what);
-        end
-    endtask
 
     // monitors, armed after the first reset
     bit armed       = 1'b0;
@@ -130,25 +111,20 @@ module aer_ack_tb;
     end
 
     // waits with a limit, so that a broken handshake fails instead of hanging
-    task automatic wait_ack(input logic level, input real limit_ns);
-        real waited = 0.0;
-        while (ack_n !== level && waited < limit_ns) begin
-            #0.5;
-            waited += 0.5;
-        end
-    endtask
+    typedef enum {ACK_LOW, ACK_HIGH, REQUESTS_GONE, PIXEL_RST_LOW} wait_event;
 
-    task automatic wait_requests_gone(input real limit_ns);
-        real waited = 0.0;
-        while (!(req_on_n === 1'b1 && req_off_n === 1'b1) && waited < limit_ns) begin
-            #0.5;
-            waited += 0.5;
-        end
-    endtask
+    function automatic bit reached(input wait_event what);
+        case (what)
+            ACK_LOW:       return ack_n === 1'b0;
+            ACK_HIGH:      return ack_n === 1'b1;
+            REQUESTS_GONE: return req_on_n === 1'b1 && req_off_n === 1'b1;
+            default:       return pixel_rst === 1'b0;
+        endcase
+    endfunction
 
-    task automatic wait_pixel_rst_low(input real limit_ns);
+    task automatic wait_for(input wait_event what, input real limit_ns);
         real waited = 0.0;
-        while (pixel_rst !== 1'b0 && waited < limit_ns) begin
+        while (!reached(what) && waited < limit_ns) begin
             #0.5;
             waited += 0.5;
         end
@@ -167,16 +143,16 @@ module aer_ack_tb;
         strobes_before = strobes;
         falls_before   = ack_falls;
 
-        wait_ack(1'b0, 200.0);
+        wait_for(ACK_LOW, 200.0);
         check(ack_n === 1'b0 && ack_falls > falls_before && ack_fell - requested <= 100.0,
               $sformatf("%s: ack_n asserted within 100 ns of the request", name));
 
-        wait_requests_gone(hold_ns + 200.0);
+        wait_for(REQUESTS_GONE, hold_ns + 200.0);
         released = $realtime;
         check(ack_n === 1'b0 && ack_falls == falls_before + 1,
               $sformatf("%s: ack_n held low until the request went", name));
 
-        wait_ack(1'b1, 200.0);
+        wait_for(ACK_HIGH, 200.0);
         check(ack_n === 1'b1 && ack_rose >= released && ack_rose - released <= 100.0,
               $sformatf("%s: ack_n released within 100 ns after the request went", name));
 
@@ -195,7 +171,7 @@ module aer_ack_tb;
 
         edges_before = clock_edges;
         rst_n = 1'b1;
-        wait_pixel_rst_low(200.0);
+        wait_for(PIXEL_RST_LOW, 200.0);
         check(pixel_rst === 1'b0, $sformatf("%s: pixel_rst released", name));
         check(clock_edges - edges_before == 2 && pixel_rst_fell == last_clock_edge,
               $sformatf("%s: pixel_rst released on the second clock edge, after %0d", name, clock_edges - edges_before));
@@ -293,7 +269,7 @@ module aer_ack_tb;
         // reset inside a handshake
         #1500;
         pixel.send(1'b1, 1'b0, 400.0);
-        wait_ack(1'b0, 200.0);
+        wait_for(ACK_LOW, 200.0);
         check(ack_n === 1'b0, "reset in handshake: acknowledged before the reset");
         #40.3;
         strobes_before = strobes;
@@ -326,12 +302,12 @@ module aer_ack_tb;
         strobes_before = strobes;
         #200;
         release_reset("request held through reset");
-        wait_ack(1'b0, 200.0);
+        wait_for(ACK_LOW, 200.0);
         check(ack_n === 1'b0 && ack_fell > pixel_rst_fell, "held request acknowledged only after pixel_rst fell");
         #100;
         extra_on = 1'b0;
         extra_released = $realtime;
-        wait_ack(1'b1, 200.0);
+        wait_for(ACK_HIGH, 200.0);
         check(ack_n === 1'b1 && ack_rose > extra_released, "held request: ack_n released after the request went");
         check(strobes == strobes_before + 1 && strobe_polarity === 1'b1, "held request: one ON strobe after the reset");
         check(error === 1'b0, "held request: no error");
@@ -351,7 +327,7 @@ module aer_ack_tb;
         // second request inside a handshake
         pixel.send(1'b0, 1'b1, 200.0);
         strobes_before = strobes;
-        wait_ack(1'b0, 200.0);
+        wait_for(ACK_LOW, 200.0);
         #20;
         double_sent = 1'b1;
         extra_on = 1'b1;
@@ -359,7 +335,7 @@ module aer_ack_tb;
         check(ack_n === 1'b0, "late second request: ack_n held while it is low");
         extra_on = 1'b0;
         extra_released = $realtime;
-        wait_ack(1'b1, 200.0);
+        wait_for(ACK_HIGH, 200.0);
         check(ack_n === 1'b1 && ack_rose > extra_released, "late second request: ack_n released after both went");
         check(strobes == strobes_before + 1 && strobe_polarity === 1'b0, "late second request: one OFF strobe only");
         check(error === 1'b1, "late second request: error raised");

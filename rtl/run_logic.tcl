@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Icarus benches of the acknowledge logic, run from the project root.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches read_text.tcl]
+
 namespace eval logic {
     variable folder build/logic
     variable benches {
@@ -9,15 +11,6 @@ namespace eval logic {
     }
 }
 
-proc logic::read_log {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Checks and failures of one bench's output. A bench that stopped early has
 # no RESULT line, and its FAIL lines must match the count it gives.
@@ -87,9 +80,9 @@ proc logic::run_bench {name sources folder} {
     file mkdir $folder
     set image [file join $folder $name.vvp]
     file delete -force $image
-    run_tool [file join $folder $name.compile.log] iverilog -g2012 -o $image -s $name {*}$sources
+    run_tool [file join $folder $name.compile.log] iverilog -g2012 -I rtl -o $image -s $name {*}$sources
     run_tool [file join $folder $name.log] vvp -n $image
-    set text [read_log [file join $folder $name.log]]
+    set text [files::read_text [file join $folder $name.log]]
     if {[catch {parse $text} message]} {
         error "$name: $message, see [file join $folder $name.log]"
     }

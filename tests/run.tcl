@@ -234,7 +234,7 @@ test empty_recipe_fails {
 # logic bench output
 
 proc logic_case {name} {
-    return [logic::read_log [file join $::here cases logic $name]]
+    return [files::read_text [file join $::here cases logic $name]]
 }
 
 test logic_known_answer {
@@ -253,7 +253,7 @@ test logic_clean_bench {
 }
 
 test logic_missing_log_fails {
-    must_fail {logic::read_log [file join [scratch] aer_ack_tb.log]} "cannot read*"
+    must_fail {files::read_text [file join [scratch] aer_ack_tb.log]} "cannot read*"
 }
 
 test logic_empty_output_fails {

@@ -31,6 +31,12 @@ no input of the pixel sits above the supply while it ramps (without these the
 run stopped when the supply passed 0.4 V, and with the bias sources alone
 when it passed 1.19 V).
 
+The reset inside a handshake is now taken from the first ON request after
+the burst step, 80 ns later, and the deck reads the handshake 5 ns before
+it. A first version read it in the middle of a reset pulse 300 ns after the
+request, found every phase low and the request gone, because the reset had
+already cleared them, and voided the run.
+
 Other runs: in the whole run of 2026-12-20 a transient operating point was used
 by the 15 mismatch samples of ``theta_high`` whose operating point failed
 (their transient operating point did not finish either, so they gave no
