@@ -362,20 +362,10 @@ C {lab_pin.sym} 1280 0 0 0 {name=l228 lab=rst}
 C {lab_pin.sym} 1320 30 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l230 lab=vss}
 T {static inverters for gain_b and the reset chain} 1100 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 250 0 0 {name=CPX model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 220 0 1 {name=l231 lab=vx}
-C {lab_pin.sym} 1100 280 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=CPO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 1 {name=l233 lab=vpga}
-C {lab_pin.sym} 1200 280 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=CPN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 220 0 1 {name=l235 lab=n1}
-C {lab_pin.sym} 1300 280 0 1 {name=l236 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=CL model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 220 0 1 {name=l300 lab=cl_top}
 C {lab_pin.sym} 1000 280 0 1 {name=l301 lab=vss}
 T {output load, about 300 fF: each Crst dump kicks the modulator's virtual ground, and through its Cin the kick lands on vpga; this holds vpga while the loop recovers, and phase margin stays above 50 deg in the wide range} 700 330 0 0 0.2 0.2 {}
-T {wire load estimates} 1100 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -100 0 0 {name=MIRSP l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 1480 -100 0 0 {name=l238 lab=rst_n}
