@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim function logic flow test check crossed clean
+.PHONY: all netlists cosim function logic flow layout test check crossed clean
 all: netlists cosim function
 
 netlists: $(NETLISTS)
@@ -29,6 +29,14 @@ build/aer_ack.so: $(RTL)
 	cd build/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1
 	@test -s build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+layout: build/layout/cc_pga.gds
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+	@test -s $@
 
 function: netlists cosim
 	signoff sim $(CONFIG) function --corner tt
