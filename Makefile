@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := photoreceptor source_follower cc_pga delta_modulator comparator handshake
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
@@ -32,9 +33,8 @@ build/aer_ack.so: $(RTL)
 
 layout: build/layout/cc_pga.gds
 
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 build/layout/%.gds: layout/%.py
-	@mkdir -p build/layout
+	@mkdir -p build/layout && rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 	@test -s $@
 

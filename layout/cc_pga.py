@@ -33,9 +33,41 @@ def place(name, params, x, y):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
+# Capacitor array. Columns -1 and 8 and rows -1 and 9 are dummies on vss.
+# A lane between columns 3 and 4 carries the Cfb lead up (over a vss
+# shield) and vx down, so vpga never runs over the summing node.
+
+CU = 1.6
+PX, PY = 3.6, 4.0
+LANE = 5.0
+X0 = 4.0
+ENC = 0.15                                # TopMetal1 past the MIM
+
+
+def col_x(column):
+    return X0 + (column + 1) * PX + (LANE if column >= 4 else 0)
+
+
+def row_y(number):
+    return Y0 + (number + 1) * PY
+
+
+lane = col_x(3) + CU + (col_x(4) - col_x(3) - CU) / 2
+
+# the corridor's risers, from the right dummies out to the load capacitor
+CORRIDOR = {net: col_x(8) + CU + ENC + 2.6 + 0.7 * number
+            for number, net in enumerate(["grp", "vpga", "mb", "cl_top", "vss"])}
+
 # Devices: (name, kind, W, L, left strip, gate, right strip)
 
 NROW = [
+    ("M1U", "n", 4.0, 2.0, "n1d", "vx_amp", "ma"),
+    ("M1L", "n", 4.0, 2.0, "ma", "vx_amp", "tail"),
+    ("M2L", "n", 4.0, 2.0, "tail", "vref", "mb"),
+    ("M2U", "n", 4.0, 2.0, "mb", "vref", "n1"),
+    lane + 0.65,
+    ("MDUM", "n", 0.3, 0.45, "vx", "rst_b", "vx"),
+    ("MRST", "n", 0.3, 1.95, "vx", "rst_sw", "vpga"),
     ("MIRN", "n", 0.3, 0.45, "vss", "rst", "rst_n"),
     ("MIRSN", "n", 0.3, 0.45, "vss", "rst_n", "rst_sw"),
     ("MIRDN", "n", 0.3, 0.45, "vss", "rst_sw", "rst_b"),
@@ -44,31 +76,27 @@ NROW = [
     ("MGRN", "n", 0.3, 0.45, "vref", "gain", "grp"),
     ("MCLR", "n", 0.3, 0.45, "vref", "rst_sw", "cl_top"),
     ("MCLN", "n", 1.0, 0.45, "cl_top", "rst_b", "vpga"),
-    ("MRST", "n", 0.3, 1.95, "vpga", "rst_sw", "vx"),
-    ("MDUM", "n", 0.3, 0.45, "vx", "rst_b", "vx"),
-    ("M1U", "n", 4.0, 2.0, "n1d", "vx_amp", "ma"),
-    ("M1L", "n", 4.0, 2.0, "ma", "vx_amp", "tail"),
-    ("M2L", "n", 4.0, 2.0, "tail", "vref", "mb"),
-    ("M2U", "n", 4.0, 2.0, "mb", "vref", "n1"),
     ("M5", "n", 1.0, 4.0, "tail", "vb_pga", "vss"),
     ("M7a", "n", 1.0, 4.0, "vss", "vb_pga", "vpga"),
     ("M7b", "n", 1.0, 4.0, "vpga", "vb_pga", "vss"),
 ]
 
-# a number in the row moves the next device to that x: the gaps let the
-# array's vx and vss and the corridor's risers down to the channel
+# A number in a row moves the next device to that x. Left of the vx trunk
+# sit only the input pair and the mirror, so no switching net's track
+# crosses the trunk. The gaps in the pFET row let the trunk, its vss
+# shields and the corridor's risers through.
 PROW = [
+    ("M3", "p", 1.0, 4.0, "vdd", "n1d", "n1d"),
+    ("M4", "p", 1.0, 4.0, "n1", "n1d", "vdd"),
+    lane + 1.85,
+    ("MPR1", "p", 0.3, 10.0, "vx", "prm", "prm"),
     ("MIGP", "p", 0.3, 0.4, "vdd", "gain", "gain_b"),
     ("MIRP", "p", 0.3, 0.4, "vdd", "rst", "rst_n"),
     ("MIRSP", "p", 0.3, 0.4, "vdd", "rst_n", "rst_sw"),
-    ("MPR1", "p", 0.3, 10.0, "prm", "prm", "vx"),
-    24.5,
-    ("M3", "p", 1.0, 4.0, "vdd", "n1d", "n1d"),
-    ("M4", "p", 1.0, 4.0, "n1", "n1d", "vdd"),
+    CORRIDOR["vss"] + 1.1,
     ("MIRDP", "p", 0.3, 0.4, "vdd", "rst_sw", "rst_b"),
     ("MGOP", "p", 0.3, 0.4, "vpga", "gain", "grp"),
     ("MGRP", "p", 0.3, 0.4, "vref", "gain_b", "grp"),
-    48.0,
     ("M6a", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
     ("M6b", "p", 1.0, 4.0, "vpga", "n1", "vdd"),
     ("M6c", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
@@ -78,23 +106,27 @@ PROW = [
     ("MCLP", "p", 2.0, 0.4, "cl_top", "rst_sw", "vpga"),
 ]
 
-TRACKS = ["vdd", "vss", "vx", "vx_amp", "vref", "tail", "ma", "mb", "n1d", "n1", "vb_pga",
-          "vpga", "grp", "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_sw", "rst_b", "prm"]
-PORTS_ON_TRACKS = ["vdd", "vss", "vx", "vx_amp", "vref", "vb_pga", "gain", "rst", "vpga"]
+TRACKS = ["vss", "vx_amp", "vref", "tail", "ma", "", "mb", "", "n1d", "", "vb_pga", "vpga", "grp",
+          "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_sw", "rst_b", "prm", "vdd", "", "n1"]
+PORTS_ON_TRACKS = ["vdd", "vss", "vx_amp", "vref", "vb_pga", "gain", "rst", "vpga"]
 
 START = 2.8
 GAP = 1.0
 YN = 2.6
 TRACK0 = 7.75
 PITCH = 0.6
-YP = 20.8
+YP = TRACK0 + PITCH * len(TRACKS) + 0.45
+Y0 = YP + 7.2
 TIE_X = 2.0
 
 track_y = {net: TRACK0 + PITCH * number for number, net in enumerate(TRACKS)}
-drops = {net: [] for net in TRACKS}      # (x, y, layer) where a net meets its track
+drops = {net: [] for net in TRACKS if net}      # (x, via) where a net meets its track
+taps = []                                # vx stacks strapped to the trunk on Metal4
 
 # Transistors, gate contacts and the stubs down or up to the channel.
 # nFET stubs are Metal3, pFET stubs Metal5, so the two rows never collide.
+# vx has no track: its terminals are strapped straight to the trunk, which
+# keeps the switch gate stubs from running alongside it.
 
 def transistor(kind, w, l, x, nets):
     y = YN if kind == "n" else YP
@@ -126,7 +158,12 @@ def transistor(kind, w, l, x, nets):
 
 def stub(kind, net, x, y):
     square("via2", x, y, 0.19)
-    if kind == "n":
+    if net == "vx":
+        square("m3", x, y, 0.4)
+        square("via3", x, y, 0.19)
+        square("m4", x, y, 0.4)
+        taps.append((x, y))
+    elif kind == "n":
         box("m3", x - 0.13, y - 0.15, x + 0.13, track_y[net] + 0.15)
         drops[net].append((x, "via3"))
     else:
@@ -169,7 +206,7 @@ def tie(y, x0, x1, substrate):
     if substrate:
         box("psd", x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.78)
     box("m1", x0, y + 0.1, x1, y + 0.5)
-    for number in range(int((x1 - x0 - 0.3) / 0.5) + 1):
+    for number in range(int((x1 - x0 - 0.46) / 0.5) + 1):
         square("cont", x0 + 0.23 + 0.5 * number, y + 0.3, 0.16)
     square("via1", TIE_X, y + 0.3, 0.19)
     square("m2", TIE_X, y + 0.3, 0.4)
@@ -180,26 +217,6 @@ stub("n", "vss", TIE_X, 0.6)
 tie(YP + 3.6, TIE_X - 0.4, pright, False)
 stub("p", "vdd", TIE_X, YP + 3.9)
 
-# Capacitor array. Columns -1 and 8 and rows -1 and 9 are dummies on vss.
-# A lane between columns 3 and 4 carries the Cfb lead up (over a vss
-# shield) and vx down, so vpga never runs over the summing node.
-
-CU = 1.6
-PX, PY = 3.6, 4.0
-LANE = 3.3
-X0, Y0 = 4.0, 28.0
-ENC = 0.15                                # TopMetal1 past the MIM
-
-
-def col_x(column):
-    return X0 + (column + 1) * PX + (LANE if column >= 4 else 0)
-
-
-def row_y(number):
-    return Y0 + (number + 1) * PY
-
-
-lane = col_x(3) + CU + (col_x(4) - col_x(3) - CU) / 2
 unit = {"w": "1.6u", "l": "1.6u"}
 
 
@@ -231,7 +248,6 @@ for number in range(0, 9):
         plate_strip(number, 4, 7)
 
 # vpga lead up the lane and over to the corridor
-CORRIDOR = {"grp": 44.1, "vpga": 44.8, "mb": 45.5, "cl_top": 46.2, "vss": 46.9}
 lead_y = row_y(9) + CU + ENC + 1.7
 box("tm1", lane - 0.82, row_y(4), lane + 0.82, lead_y + 1.64)
 box("tm1", lane - 0.82, lead_y, CORRIDOR["vpga"] + 0.82, lead_y + 1.64)
@@ -249,8 +265,11 @@ for column in range(0, 8):
         box("m5", x - 0.3, row_y(number) + CU, x + 0.3, row_y(number + 1))
 for column in range(0, 7):
     box("m5", col_x(column) + CU, row_y(0) + BRIDGE[0], col_x(column + 1), row_y(0) + BRIDGE[1])
-box("m5", lane - 0.3, row_y(0) + BRIDGE[0], lane + 0.3, track_y["vx"] - 0.15)
-drops["vx"].append((lane, "via4"))
+box("m5", lane - 0.2, YN - 0.55, lane + 0.2, row_y(0) + BRIDGE[1])
+for x, y in taps:
+    box("m4", x, y - 0.15, lane + (0.2 if x < lane else -0.2), y + 0.15)
+    square("via4", lane, y, 0.19)
+label("m5", "vx", lane, YN - 0.3)
 
 # dummy ring: plates joined all round, top plates joined, tied together
 for number in (-1, 9):
@@ -273,10 +292,10 @@ for number in (-1, 9):
 # vss shield under the Cfb lead, from the top dummies
 box("m5", lane - 1.2, row_y(4) - 0.3, lane + 1.2, row_y(9) + BRIDGE[1])
 
-# vss risers either side of the vx trunk
+# vss shields either side of the vx trunk, all the way down
 for side in (-1, 1):
     x = lane + 0.8 * side
-    box("m5", x - 0.13, track_y["vss"] - 0.15, x + 0.13, row_y(-1) + BRIDGE[1])
+    box("m5", x - 0.13, YN - 0.55, x + 0.13, row_y(-1) + BRIDGE[1])
     box("m5", x, row_y(-1) + BRIDGE[0], col_x(4 if side > 0 else 3) + (0 if side > 0 else CU), row_y(-1) + BRIDGE[1])
     drops["vss"].append((x, "via4"))
 
@@ -316,7 +335,7 @@ drops["grp"].append((CORRIDOR["grp"], "via4"))
 
 # Output load and compensation capacitors right of the corridor
 
-CAPS_X = 48.4
+CAPS_X = CORRIDOR["vss"] + 1.5
 place("cmim", {"w": "14u", "l": "14u"}, CAPS_X, Y0)
 place("cmim", {"w": "6.5u", "l": "6.5u"}, CAPS_X, Y0 + 16.2)
 
