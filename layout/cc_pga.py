@@ -79,6 +79,9 @@ NROW = [
     ("M5", "n", 1.0, 4.0, "tail", "vb_pga", "vss"),
     ("M7a", "n", 1.0, 4.0, "vss", "vb_pga", "vpga"),
     ("M7b", "n", 1.0, 4.0, "vpga", "vb_pga", "vss"),
+    "island",
+    ("MPR2", "p", 0.3, 10.0, "prm", "prm", "vpga"),
+    ("MCLP", "p", 2.0, 0.4, "cl_top", "rst_sw", "vpga"),
 ]
 
 # A number in a row moves the next device to that x. Left of the vx trunk
@@ -102,8 +105,6 @@ PROW = [
     ("M6c", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
     ("M6d", "p", 1.0, 4.0, "vpga", "n1", "vdd"),
     ("M6e", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
-    ("MPR2", "p", 0.3, 10.0, "prm", "prm", "vpga"),
-    ("MCLP", "p", 2.0, 0.4, "cl_top", "rst_sw", "vpga"),
 ]
 
 TRACKS = ["vss", "vx_amp", "vref", "tail", "ma", "", "mb", "", "n1d", "", "vb_pga", "vpga", "grp",
@@ -118,6 +119,7 @@ PITCH = 0.6
 YP = TRACK0 + PITCH * len(TRACKS) + 0.45
 Y0 = YP + 7.2
 TIE_X = 2.0
+ISLAND = 2.2                             # nFET to the first pFET of the well island
 
 track_y = {net: TRACK0 + PITCH * number for number, net in enumerate(TRACKS)}
 drops = {net: [] for net in TRACKS if net}      # (x, via) where a net meets its track
@@ -128,14 +130,14 @@ taps = []                                # vx stacks strapped to the trunk on Me
 # vx has no track: its terminals are strapped straight to the trunk, which
 # keeps the switch gate stubs from running alongside it.
 
-def transistor(kind, w, l, x, nets):
-    y = YN if kind == "n" else YP
+def transistor(kind, side, w, l, x, nets):
+    y = YN if side == "n" else YP
     place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
     strips = (x + 0.15, x + l + 0.53)
     gate = x + 0.34 + l / 2
-    toward = 1 if kind == "n" else -1
-    near = y + w if kind == "n" else y
-    far = y if kind == "n" else y + w
+    toward = 1 if side == "n" else -1
+    near = y + w if side == "n" else y
+    far = y if side == "n" else y + w
 
     # gate contact on the channel side
     contact = near + toward * 0.28
@@ -144,16 +146,17 @@ def transistor(kind, w, l, x, nets):
     square("m1", gate, contact, 0.3)
     square("via1", gate, contact, 0.19)
     square("m2", gate, contact, 0.4)
-    stub(kind, nets[1], gate, contact)
+    stub(side, nets[1], gate, contact)
 
     # source and drain from the far end, jogged outward
     pad = far - toward * 0.21
+    row_side = side
     for strip, net, side in ((strips[0], nets[0], -1), (strips[1], nets[2], 1)):
         box("m1", strip - 0.08, far, strip + 0.08, pad)
         square("m1", strip, pad, 0.3)
         square("via1", strip, pad, 0.19)
         box("m2", strip - 0.15 * side, pad - 0.15, strip + 0.45 * side, pad + 0.15)
-        stub(kind, net, strip + 0.3 * side, pad)
+        stub(row_side, net, strip + 0.3 * side, pad)
 
 
 def stub(kind, net, x, y):
@@ -175,16 +178,19 @@ def stub(kind, net, x, y):
         drops[net].append((x, "via4"))
 
 
-def row(devices, kind):
+def row(devices, side):
     x = START
     ends = []
     for device in devices:
         if isinstance(device, float):
             x = device
             continue
-        name, _, w, l, *nets = device
-        transistor(kind, w, l, x, nets)
-        ends.append((x, x + l + 0.68, w))
+        if device == "island":
+            x += ISLAND
+            continue
+        name, kind, w, l, *nets = device
+        transistor(kind, side, w, l, x, nets)
+        ends.append((x, x + l + 0.68, kind))
         x += l + 0.68 + GAP
     return ends
 
@@ -196,36 +202,31 @@ pfets = row(PROW, "p")
 
 nleft, nright = nfets[0][0], nfets[-1][1]
 pleft, pright = pfets[0][0], pfets[-1][1]
+island = [(x0, x1) for x0, x1, kind in nfets if kind == "p"]
+well_left, well_right = island[0][0] - 1.5, island[-1][1] + 0.9
 box("tgo", nleft - 0.7, YN - 0.7, nright + 0.7, YN + 4.0 + 0.7)
 box("tgo", pleft - 0.7, YP - 0.7, pright + 0.7, YP + 2.0 + 0.7)
 box("nwell", min(pleft, TIE_X - 0.4) - 0.9, YP - 0.9, pright + 0.9, YP + 4.6)
+box("nwell", well_left, 0.06, well_right, YN + 2.0 + 0.9)
 
 
-def tie(y, x0, x1, substrate):
+def tie(y, x0, x1, substrate, net, tap, side):
     box("activ", x0, y, x1, y + 0.6)
     if substrate:
         box("psd", x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.78)
     box("m1", x0, y + 0.1, x1, y + 0.5)
     for number in range(int((x1 - x0 - 0.46) / 0.5) + 1):
         square("cont", x0 + 0.23 + 0.5 * number, y + 0.3, 0.16)
-    square("via1", TIE_X, y + 0.3, 0.19)
-    square("m2", TIE_X, y + 0.3, 0.4)
+    square("via1", tap, y + 0.3, 0.19)
+    square("m2", tap, y + 0.3, 0.4)
+    stub(side, net, tap, y + 0.3)
 
 
-tie(0.3, TIE_X - 0.4, nright, True)
-stub("n", "vss", TIE_X, 0.6)
-tie(YP + 3.6, TIE_X - 0.4, pright, False)
-stub("p", "vdd", TIE_X, YP + 3.9)
+tie(0.3, TIE_X - 0.4, well_left - 0.5, True, "vss", TIE_X, "n")
+tie(0.3, well_left + 0.3, well_right - 0.3, False, "vdd", well_left + 0.6, "n")
+tie(YP + 3.6, TIE_X - 0.4, pright, False, "vdd", TIE_X, "p")
 
 unit = {"w": "1.6u", "l": "1.6u"}
-
-
-def kind_of(number, column):
-    if column in (-1, 8) or number in (-1, 9):
-        return "dummy"
-    if number == 4:
-        return "cfb" if column == 3 else "grp"
-    return "cin"
 
 
 for number in range(-1, 10):
