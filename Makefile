@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim function logic flow layout test check crossed clean
+.PHONY: all netlists cosim function logic flow layout picture test check crossed clean
 all: netlists cosim function
 
 netlists: $(NETLISTS)
@@ -37,6 +37,12 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout && rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 	@test -s $@
+
+# the committed picture in doc/, redrawn only on request
+picture:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cc_pga.py \
+	  -rd out=build/layout/cc_pga.gds -rd png=doc/cc_pga_layout.png
 
 function: netlists cosim
 	signoff sim $(CONFIG) function --corner tt

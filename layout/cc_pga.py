@@ -1,4 +1,6 @@
-# CC-PGA core on SG13G2: common-centroid cap_cmim array, amplifier and switches
+# CC-PGA core drawn with the SG13G2 PCells, one device at a time
+import os
+
 import pya
 
 layout = pya.Layout()
@@ -33,9 +35,7 @@ def place(name, params, x, y):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
-# Capacitor array. Columns -1 and 8 and rows -1 and 9 are dummies on vss.
-# A lane between columns 3 and 4 carries the Cfb lead up (over a vss
-# shield) and vx down, so vpga never runs over the summing node.
+# Array geometry
 
 CU = 1.6
 PX, PY = 3.6, 4.0
@@ -58,7 +58,11 @@ lane = col_x(3) + CU + (col_x(4) - col_x(3) - CU) / 2
 CORRIDOR = {net: col_x(8) + CU + ENC + 2.6 + 0.7 * number
             for number, net in enumerate(["grp", "vpga", "mb", "cl_top", "vss"])}
 
-# Devices: (name, kind, W, L, left strip, gate, right strip)
+# Devices: (name, kind, W, L, left strip, gate, right strip). A number moves
+# the next device to that x, and "island" starts the nFET row's well island.
+# Left of the vx trunk sit only the input pair and the mirror, so no
+# switching net's track crosses the trunk. The gaps in the pFET row let the
+# trunk, its vss shields and the corridor's risers through.
 
 NROW = [
     ("M1U", "n", 4.0, 2.0, "n1d", "vx_amp", "ma"),
@@ -84,10 +88,6 @@ NROW = [
     ("MCLP", "p", 2.0, 0.4, "cl_top", "rst_sw", "vpga"),
 ]
 
-# A number in a row moves the next device to that x. Left of the vx trunk
-# sit only the input pair and the mirror, so no switching net's track
-# crosses the trunk. The gaps in the pFET row let the trunk, its vss
-# shields and the corridor's risers through.
 PROW = [
     ("M3", "p", 1.0, 4.0, "vdd", "n1d", "n1d"),
     ("M4", "p", 1.0, 4.0, "n1", "n1d", "vdd"),
@@ -107,6 +107,7 @@ PROW = [
     ("M6e", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
 ]
 
+# empty names are spare tracks that keep mb, n1d and n1 off their neighbours
 TRACKS = ["vss", "vx_amp", "vref", "tail", "ma", "", "mb", "", "n1d", "", "vb_pga", "vpga", "grp",
           "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_sw", "rst_b", "prm", "vdd", "", "n1"]
 PORTS_ON_TRACKS = ["vdd", "vss", "vx_amp", "vref", "vb_pga", "gain", "rst", "vpga"]
@@ -122,8 +123,8 @@ TIE_X = 2.0
 ISLAND = 2.2                             # nFET to the first pFET of the well island
 
 track_y = {net: TRACK0 + PITCH * number for number, net in enumerate(TRACKS)}
-drops = {net: [] for net in TRACKS if net}      # (x, via) where a net meets its track
-taps = []                                # vx stacks strapped to the trunk on Metal4
+drops = {net: [] for net in TRACKS if net}     # (x, via) where a net meets its track
+taps = []                                       # vx stacks strapped to the trunk
 
 # Transistors, gate contacts and the stubs down or up to the channel.
 # nFET stubs are Metal3, pFET stubs Metal5, so the two rows never collide.
@@ -150,23 +151,22 @@ def transistor(kind, side, w, l, x, nets):
 
     # source and drain from the far end, jogged outward
     pad = far - toward * 0.21
-    row_side = side
-    for strip, net, side in ((strips[0], nets[0], -1), (strips[1], nets[2], 1)):
+    for strip, net, outward in ((strips[0], nets[0], -1), (strips[1], nets[2], 1)):
         box("m1", strip - 0.08, far, strip + 0.08, pad)
         square("m1", strip, pad, 0.3)
         square("via1", strip, pad, 0.19)
-        box("m2", strip - 0.15 * side, pad - 0.15, strip + 0.45 * side, pad + 0.15)
-        stub(row_side, net, strip + 0.3 * side, pad)
+        box("m2", strip - 0.15 * outward, pad - 0.15, strip + 0.45 * outward, pad + 0.15)
+        stub(side, net, strip + 0.3 * outward, pad)
 
 
-def stub(kind, net, x, y):
+def stub(side, net, x, y):
     square("via2", x, y, 0.19)
     if net == "vx":
         square("m3", x, y, 0.4)
         square("via3", x, y, 0.19)
         square("m4", x, y, 0.4)
         taps.append((x, y))
-    elif kind == "n":
+    elif side == "n":
         box("m3", x - 0.13, y - 0.15, x + 0.13, track_y[net] + 0.15)
         drops[net].append((x, "via3"))
     else:
@@ -188,7 +188,7 @@ def row(devices, side):
         if device == "island":
             x += ISLAND
             continue
-        name, kind, w, l, *nets = device
+        _, kind, w, l, *nets = device
         transistor(kind, side, w, l, x, nets)
         ends.append((x, x + l + 0.68, kind))
         x += l + 0.68 + GAP
@@ -226,9 +226,11 @@ tie(0.3, TIE_X - 0.4, well_left - 0.5, True, "vss", TIE_X, "n")
 tie(0.3, well_left + 0.3, well_right - 0.3, False, "vdd", well_left + 0.6, "n")
 tie(YP + 3.6, TIE_X - 0.4, pright, False, "vdd", TIE_X, "p")
 
+# Capacitor array. Columns -1 and 8 and rows -1 and 9 are dummies on vss.
+# A lane between columns 3 and 4 carries the Cfb lead up (over a vss
+# shield) and the vx trunk down, so vpga never runs over the summing node.
+
 unit = {"w": "1.6u", "l": "1.6u"}
-
-
 for number in range(-1, 10):
     for column in range(-1, 9):
         place("cmim", unit, col_x(column), row_y(number))
@@ -372,3 +374,14 @@ for net, points in drops.items():
         label("m4", net, min(xs) - 0.1, y)
 
 layout.write(out)
+
+# picture for the documentation, on request (-rd png=FILE)
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(out, True)
+    view.load_layer_props(os.environ["KLAYOUT_PATH"] + "/tech/sg13g2.lyp")
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, 1200, 1050)
