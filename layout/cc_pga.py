@@ -109,7 +109,7 @@ PROW = [
 
 # empty names are spare tracks that keep mb, n1d and n1 off their neighbours
 TRACKS = ["vss", "vx_amp", "vref", "tail", "ma", "", "mb", "", "n1d", "", "vb_pga", "vpga", "grp",
-          "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_sw", "rst_b", "prm", "vdd", "", "n1"]
+          "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_sw", "rst_b", "prm", "vdd", "", "", "n1", ""]
 PORTS_ON_TRACKS = ["vdd", "vss", "vx_amp", "vref", "vb_pga", "gain", "rst", "vpga"]
 
 START = 2.8
@@ -142,7 +142,7 @@ def transistor(kind, side, w, l, x, nets):
 
     # gate contact on the channel side
     contact = near + toward * 0.28
-    box("poly", x + 0.34, near, x + 0.34 + l, near + toward * 0.43)
+    box("poly", gate - 0.15, near, gate + 0.15, near + toward * 0.43)
     square("cont", gate, contact, 0.16)
     square("m1", gate, contact, 0.3)
     square("via1", gate, contact, 0.19)
@@ -206,7 +206,7 @@ island = [(x0, x1) for x0, x1, kind in nfets if kind == "p"]
 well_left, well_right = island[0][0] - 1.5, island[-1][1] + 0.9
 box("tgo", nleft - 0.7, YN - 0.7, nright + 0.7, YN + 4.0 + 0.7)
 box("tgo", pleft - 0.7, YP - 0.7, pright + 0.7, YP + 2.0 + 0.7)
-box("nwell", min(pleft, TIE_X - 0.4) - 0.9, YP - 0.9, pright + 0.9, YP + 4.6)
+box("nwell", min(pleft, TIE_X - 0.4) - 0.9, YP - 0.65, pright + 0.9, YP + 4.6)
 box("nwell", well_left, 0.06, well_right, YN + 2.0 + 0.9)
 
 
