@@ -131,6 +131,7 @@ taps = []                                       # vx stacks strapped to the trun
 # vx has no track: its terminals are strapped straight to the trunk, which
 # keeps the switch gate stubs from running alongside it.
 
+
 def transistor(kind, side, w, l, x, nets):
     y = YN if side == "n" else YP
     place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
