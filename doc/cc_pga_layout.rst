@@ -74,7 +74,7 @@ many on vsf and one top plate too many on vx.
 Results
 -------
 
-From ``signoff run signoff/cc_pga.toml`` on 2026-12-20 at 19:50 UTC, which
+From ``signoff run signoff/cc_pga.toml`` on 2026-12-20 at 20:02 UTC, which
 passed. The loop figures come from the extracted layout. The schematic
 column repeats the loop bench on ``build/cc_pga.spice`` without wire loads
 (``signoff sim signoff/cc_pga.toml loop_pga --schematic``).
