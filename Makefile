@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim function logic flow layout picture test check crossed clean
+.PHONY: all netlists cosim function logic flow layout picture test check crossed nodeset clean
 all: netlists cosim function
 
 netlists: $(NETLISTS)
@@ -64,6 +64,13 @@ check: netlists cosim test
 # results are kept in doc/crossed_corners.rst
 crossed: netlists cosim
 	signoff run corners/crossed.toml
+
+# operating-point guesses for theta_high, whose mismatch samples often find
+# no operating point without them; rerun after a change to the channel
+nodeset: netlists cosim
+	rm -rf build/nodeset
+	signoff sim $(CONFIG) theta_high --corner tt --samples 0 --out build/nodeset
+	tclsh benches/nodeset.tcl build/nodeset/spec/theta_high/tt benches/parts/theta_high_nodeset.inc
 
 clean:
 	rm -rf build

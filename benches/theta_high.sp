@@ -2,6 +2,10 @@ Kasdel contrast threshold, high range (36 dB), 100 pA background
 .include spice/kasdel_channel.spice
 .include benches/parts/rig.inc
 
+* Half of the mismatch samples find no operating point from a cold start, so
+* the solver starts from the typical one (make nodeset writes it).
+.include benches/parts/theta_high_nodeset.inc
+
 * about 12 intervals of 1 % each way in 1 ms ramps
 .param gain_level = 1
 .param span = 0.14

@@ -67,7 +67,19 @@ converge directly where gmin and source stepping had failed, which points at
 near-floating nodes inside the logic stacks. It did not help the 15
 mismatch samples whose operating point fails: there the model returns NaN
 during gmin stepping already, and noopiter and a ``.nodeset`` of the idle
-handshake state did not help either.
+handshake state did not help either. Nor did gminsteps=20, itl1=1000,
+source stepping alone or gmin=1e-13 on sample 1. Even the typical corner
+needs dynamic gmin stepping, so the operating point is marginal everywhere,
+and switching the mismatch off in any one block (which also reshuffles the
+random draws of all the others) let sample 1 converge. A ``.nodeset`` of
+every circuit node at the typical operating point let samples 1, 4, 5, 9
+and 11 converge at once without gmin stepping; the bench nodes alone, or the
+channel nodes alone, did not. ``theta_high`` therefore starts from the
+typical operating point (``make nodeset`` writes it from a tt run). With it
+all 30 samples found their operating point, 25 finished their transient
+(ON sigma/mean 0.024, OFF 0.014), and 5 stopped with "timestep too small"
+between 0.39 and 1.79 ms (``signoff sim theta_high --samples 30`` at tt,
+schematic, 2026-12-20). The typical figures moved in the fifth digit.
 
 The event benches now run with the 200 ns step, and the rows that still get
 no figure stay pending with this reason. A transistor model with Newton
