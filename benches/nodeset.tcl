@@ -87,15 +87,17 @@ proc nodeset::main {folder output} {
     puts "[expr {[llength $voltages] / 2}] nodes written to $output"
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh benches/nodeset.tcl RUN_FOLDER OUTPUT"
-    exit 2
-}
-set folder [file normalize [lindex $argv 0]]
-set output [file normalize [lindex $argv 1]]
-set ::env(ROOT) [file dirname [file dirname [file normalize [info script]]]]
-cd $folder
-if {[catch {nodeset::main $folder $output} message]} {
-    puts stderr "nodeset: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh benches/nodeset.tcl RUN_FOLDER OUTPUT"
+        exit 2
+    }
+    set folder [file normalize [lindex $argv 0]]
+    set output [file normalize [lindex $argv 1]]
+    set ::env(ROOT) [file dirname [file dirname [file normalize [info script]]]]
+    cd $folder
+    if {[catch {nodeset::main $folder $output} message]} {
+        puts stderr "nodeset: $message"
+        exit 1
+    }
 }

@@ -7,6 +7,7 @@ set root [file dirname $here]
 source [file join $root benches events.tcl]
 source [file join $root rtl run_logic.tcl]
 source [file join $root flow run.tcl]
+source [file join $root benches nodeset.tcl]
 
 set passed 0
 set failed 0
@@ -368,6 +369,48 @@ test flow_route_negative_count_fails {
 test flow_route_missing_file_fails {
     set folder [scratch]
     must_fail {flow::route_violations [file join $folder 5_2_route.json]} "cannot read*"
+}
+
+test nodeset_keeps_circuit_nodes {
+    set folder [scratch]
+    write [file join $folder op_point.txt] [join {
+        "vdd = 3.3000000000e+00"
+        "xrig.xchannel.vpga = 1.6500146768e+00"
+        "xrig.vb_pga = 5.5572823801e-01"
+        "n.xrig.xbias.xpga.xdiode.nsg13_hv_nmos#bi = 6.2262891705e-12"
+        "vdd#branch = -4.2e-07"
+        "xrig.xperiphery.rst_s = 3.3000000000e+00"
+        "event_valid = 0.0000000000e+00"
+        ""
+    } "\n"]
+    set voltages [nodeset::node_voltages [file join $folder op_point.txt]]
+    if {[dict keys $voltages] ne {vdd xrig.xchannel.vpga xrig.vb_pga}} {
+        error "kept [dict keys $voltages]"
+    }
+    near [dict get $voltages xrig.vb_pga] 0.5557 1e-4
+}
+
+test nodeset_nan_fails {
+    set folder [scratch]
+    write [file join $folder op_point.txt] "vdd = 3.3\nxrig.vb_pga = -nan\n"
+    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "*not a number*"
+}
+
+test nodeset_garbled_line_fails {
+    set folder [scratch]
+    write [file join $folder op_point.txt] "vdd = 3.3\nNo. of Data Rows : 1\n"
+    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "*unparsed line*"
+}
+
+test nodeset_empty_fails {
+    set folder [scratch]
+    write [file join $folder op_point.txt] "vdd#branch = 1e-9\n"
+    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "*no node voltage*"
+}
+
+test nodeset_missing_file_fails {
+    set folder [scratch]
+    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "cannot read*"
 }
 
 puts "[llength $missed] known misses: [join $missed {, }]"
