@@ -57,7 +57,8 @@ flow:
 test:
 	tclsh tests/run.tcl
 
-check: netlists cosim test
+check: netlists cosim layout test
+	signoff run signoff/cc_pga.toml
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossed corners, outside CI; the
@@ -69,7 +70,9 @@ crossed: netlists cosim
 # no operating point without them; rerun after a change to the channel
 nodeset: netlists cosim
 	rm -rf build/nodeset
-	signoff sim $(CONFIG) theta_high --corner tt --samples 0 --out build/nodeset
+	# sim exits 1 on any missed row; the run folder is all we need, and the
+	# script below fails on its own if the run left no deck
+	-signoff sim $(CONFIG) theta_high --corner tt --samples 0 --out build/nodeset
 	tclsh benches/nodeset.tcl build/nodeset/spec/theta_high/tt benches/parts/theta_high_nodeset.inc
 
 clean:

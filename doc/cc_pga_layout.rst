@@ -74,10 +74,11 @@ many on vsf and one top plate too many on vx.
 Results
 -------
 
-From ``signoff run signoff/cc_pga.toml`` on 2026-12-20 at 20:02 UTC, which
-passed. The loop figures come from the extracted layout. The schematic
-column repeats the loop bench on ``build/cc_pga.spice`` without wire loads
-(``signoff sim signoff/cc_pga.toml loop_pga --schematic``).
+From ``signoff run signoff/cc_pga.toml -v`` on 2026-12-20 at 20:10 UTC,
+with Cc at 8 x 8 um, which passed. The loop figures come from the extracted
+layout. The schematic column repeats the loop bench on
+``build/cc_pga.spice`` without wire loads
+(``signoff sim signoff/cc_pga.toml loop_pga --schematic``, same day).
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +90,7 @@ column repeats the loop bench on ``build/cc_pga.spice`` without wire loads
    * - lvs
      - 102 devices and 10 ports match
    * - pex
-     - 271.3 fF of wiring
+     - 271.8 fF of wiring
    * - faults
      - cmim_plates_swapped caught by lvs
 
@@ -101,24 +102,26 @@ column repeats the loop bench on ``build/cc_pga.spice`` without wire loads
      - Phase margin, schematic
      - High-range gain, extracted
    * - tt
-     - 53.2 deg
-     - 54.5 deg
-     - 35.67 dB
+     - 68.0 deg
+     - 70.8 deg
+     - 35.65 dB
    * - ss_cold
-     - 55.0 deg
-     - 56.7 deg
-     - 35.71 dB
+     - 69.7 deg
+     - 72.6 deg
+     - 35.69 dB
    * - ss_hot
-     - 54.7 deg
-     - 56.5 deg
-     - 35.70 dB
+     - 69.5 deg
+     - 72.4 deg
+     - 35.67 dB
    * - ff_hot
-     - 51.2 deg
-     - 52.1 deg
-     - 35.63 dB
+     - 66.0 deg
+     - 68.6 deg
+     - 35.61 dB
 
-The wide range sets the margin at every corner. The high range keeps 83
-to 84 deg.
+The wide range sets the margin at every corner. The high range keeps 87
+deg. The first layout had Cc at 6.5 x 6.5 um and kept 51 to 55 deg here,
+but the channel's CC-PGA rang for the whole reset (design failure note
+"CC-PGA rings in reset after extraction").
 
 What extraction adds
 --------------------

@@ -341,7 +341,7 @@ drops["grp"].append((CORRIDOR["grp"], "via4"))
 
 CAPS_X = CORRIDOR["vss"] + 1.5
 place("cmim", {"w": "14u", "l": "14u"}, CAPS_X, Y0)
-place("cmim", {"w": "6.5u", "l": "6.5u"}, CAPS_X, Y0 + 16.2)
+place("cmim", {"w": "8u", "l": "8u"}, CAPS_X, Y0 + 16.2)
 
 # CL: cl_top from its top plate, vss from its bottom plate
 load_y = Y0 + 1.2

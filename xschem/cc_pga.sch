@@ -70,10 +70,10 @@ C {lab_pin.sym} -680 130 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -680 100 0 1 {name=l36 lab=vss}
 T {output sink, 2 tail units} -610 90 0 0 0.25 0.25 {}
 T {vpga = vref +- 0.9 V} -660 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 -60 0 0 {name=CC model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 -60 0 0 {name=CC model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 -90 0 1 {name=l37 lab=mb}
 C {lab_pin.sym} -500 -30 0 1 {name=l38 lab=vpga}
-T {Cc into the cascode node of M2, so no RHP zero and the output pole splits away} -470 -70 0 0 0.2 0.2 {}
+T {Cc into the cascode node of M2, so no RHP zero and the output pole splits away. 8 x 8 um (about 96 fF): at 6.5 um the drawn n1 and vpga loads left the loop ringing while the reset switch is closed.} -470 -70 0 0 0.2 0.2 {}
 T {Input and feedback capacitors, every unit its own instance, bottom plates on vx} -200 -800 0 0 0.4 0.4 {}
 T {We put MINUS on vx because the kit model hangs a 55 mohm series resistor on PLUS. With 72 of them on vx, double-precision rounding alone acts as a false pA current into vx and drifts vpga in transient.} -200 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -700 0 0 {name=CIN1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
