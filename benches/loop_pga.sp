@@ -49,7 +49,9 @@ iprobe 0 vx dc 0 ac {iac}
 * sits that far away, so the hold carries the cell's own pseudo-resistor current.
 lhold vpga hold 1e18
 vhold hold vx dc {offset}
-.nodeset v(vx)={vdd / 2} v(vx_amp)={vdd / 2} v(vpga)={vdd / 2}
+* the output guess follows the hold's offset; at sf the +0.9 V point found
+* no operating point from the one at vref
+.nodeset v(vx)={vdd / 2} v(vx_amp)={vdd / 2} v(vpga)={vdd / 2 + offset}
 
 .control
 
