@@ -67,7 +67,7 @@ crossed: netlists cosim
 	signoff run corners/crossed.toml
 
 # operating-point guesses for theta_high, whose mismatch samples often find
-# no operating point without them; rerun after a change to the channel
+# no operating point without them
 nodeset: netlists cosim
 	rm -rf build/nodeset
 	# sim exits 1 on any missed row; the run folder is all we need, and the

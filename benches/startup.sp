@@ -89,9 +89,10 @@ save v(req_on_n) v(req_off_n) v(ack_n) v(hs_rst) v(xrig.xchannel.phi_s) v(xrig.x
 * up at 0.15 V/ms.  So the run starts from every node at 0 V (uic), which is
 * what the chip sees before its supply ramp.
 * The kit's transistor model has no Newton limiting, so a trip or a delay end
-* that falls inside a long step can send the iteration astray for good. A
-* maximum step of 200 ns keeps every one of them inside a short step.
-tran 100n $&t_stop 0 200n uic
+* that falls inside a long step can send the iteration astray for good. With
+* the drawn CC-PGA a 200 ns maximum step still stopped at ff_hot and 150 ns at
+* ss_hot; 175 ns finishes at every corner.
+tran 100n $&t_stop 0 175n uic
 wrdata events.dat v(req_on_n) v(req_off_n)
 
 * the reset must land inside a handshake: read the handshake 5 ns before

@@ -48,8 +48,12 @@ so it runs in CI already.
 Results
 -------
 
-From one ``make crossed`` of this tree on 2026-12-20, on the schematic
-netlists of the leaf cells (1 min 21 s of wall time, 8 CPU-minutes).
+From one ``make crossed`` of this tree on 2026-12-20, with the CC-PGA
+extracted from its layout (Cc at 8 x 8 um) and the other leaf cells as
+schematic netlists (166 s for the benches). ``loop_pga`` comes from a rerun
+of its bench alone after its output guess was made to follow the hold's
+offset (``signoff sim corners/crossed.toml loop_pga``), because the first
+run found no operating point at +0.9 V at sf.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +68,7 @@ netlists of the leaf cells (1 min 21 s of wall time, 8 CPU-minutes).
      - ff_cold_high
    * - loop_pga
      - at least 45 deg
-     - 51.0 to 55.7 deg
+     - 65.7 to 69.7 deg
      - ff_hot_low
    * - loop_modulator
      - at least 45 deg
@@ -80,25 +84,26 @@ netlists of the leaf cells (1 min 21 s of wall time, 8 CPU-minutes).
      - ff_hot_low
    * - pga_reset_margin
      - at least 1.3
-     - 1.05 at ff_hot_low, 1.64 to 2.36 elsewhere
-     - ff_hot_low, missed
+     - 1.45 to 2.82
+     - ff_hot_low
    * - function_crossed, function_overlaps
      - at least 2 events, 0 overlaps
-     - 3 to 4 events and 0 at six corners; no figure at tt_wcs
-     - tt_wcs, no figure
+     - 3 to 4 events and 0 at six corners; no figure at sf
+     - sf, no figure
+
+The first run, on the schematic netlists with estimated wire loads, missed
+the reset margin at ff_hot_low: the CC-PGA took 55.0 us to settle there and
+the handshake's starved delay stretched the reset to only 57.7 us (1.05).
+With the drawn CC-PGA and its larger Cc the same stretch covers 39.7 us of
+settling (1.45), so the case passes without a longer stretch. It stays the
+tightest crossing, because the stretch runs fastest with fast transistors
+and heat while the reset switch has the least gate drive at 3.0 V.
 
 Failures
 --------
 
-The CC-PGA reset stretch is too short at ff_hot_low. There the CC-PGA takes
-55.0 us to settle from 0.9 V away (35.5 to 42.2 us at the other crossings)
-while the handshake's starved delay stretches the reset to only 57.7 us, so
-the margin is 1.05 against 1.3. The locked ff_hot corner, with the same
-transistors at 3.6 V, gives 1.40. The fix is a longer stretch at the fast
-corner, and the case will be kept as a row at 3.0 V. It is not mended yet
-and stands in the pending list.
-
-``function`` at tt_wcs stopped with "timestep too small" at 83 us, before
-its light step, which we take for the Newton failure of the design failure note
-"Event transients stop with timestep too small". It stands in the pending
-list with the other runs that stop.
+``function`` at sf stopped with "timestep too small" at 74 us, before its
+light step, which we take for the Newton failure of the design failure note
+"Event transients stop with timestep too small". On the schematic netlists
+the same bench had finished at sf and stopped at tt_wcs instead. It stands
+in the pending list with the other runs that stop.

@@ -12,10 +12,12 @@ Cause: the stretch is a current-starved delay, which runs fastest with fast
 transistors and heat, while the CC-PGA settles slowest at the low supply,
 where its reset switch has the least gate drive.
 
-Fix, not made yet: a longer stretch at the fast corner (a larger stretch
-capacitor, about 1.4 times, which also lengthens the stretch at ss_cold from
-84 us to about 118 us, so the ``pga_reset`` and ``startup`` timings must be
-checked), or a reset switch whose drive depends less on the supply. Either
-changes the channel's netlist and so every event bench's time steps (see the
-design failure note "Event transients stop with timestep too small"). The
-case will then be kept as a row at 3.0 V.
+What mended it: the drawn CC-PGA got a larger Cc (8 x 8 um instead of
+6.5 x 6.5 um), because on the extracted layout its reset loop rang (design
+failure note "CC-PGA rings in reset after extraction"). With it the CC-PGA
+settles in 39.7 us at this crossing and the same 57.7 us stretch gives 1.45
+(``make crossed``, extracted CC-PGA, 2026-12-20). It is still the tightest
+case. A longer stretch (a larger stretch capacitor) would add margin
+everywhere, but it also lengthens the stretch at ss_cold, so the
+``pga_reset``, ``function`` and ``startup`` timings would have to move with
+it. We have not made that change.

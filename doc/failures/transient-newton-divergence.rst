@@ -81,7 +81,26 @@ all 30 samples found their operating point, 25 finished their transient
 between 0.39 and 1.79 ms (``signoff sim theta_high --samples 30`` at tt,
 schematic, 2026-12-20). The typical figures moved in the fifth digit.
 
-The event benches now run with the 200 ns step, and the rows that still get
-no figure stay pending with this reason. A transistor model with Newton
+With the drawn CC-PGA in the channel the whole run of 2026-12-20 had
+``theta_high`` stop at tt (0.93 ms), its 180 mV case at 1.38 ms,
+``startup`` at ff_hot (7.44 ms) and 8 of the 30 mismatch samples, while
+``ramp`` now finished at every corner without an OFF event. A rerun of the
+tt case with every node saved showed the failure at the moment the ON
+request latch flips, with the step already down to 10 ns and no node out of
+range at the last accepted point. ``.options itl4=3`` and ``itl4=5`` gave
+the same stop to the nanosecond, so the iteration is not running out of
+tries, which we take to mean that a device returns a value that no smaller
+step mends. Maximum steps
+of 150 ns and 120 ns stopped it earlier (0.62 and 0.77 ms). With the
+operating-point guesses written from the schematic channel instead of the
+drawn one, ``theta_high`` finished at all four corners. ``startup``
+stopped at ss_hot with a 150 ns step and finished at every corner with
+175 ns. Which setting finishes cannot be told in advance. We keep the ones
+with which every locked corner finishes, and the record above says what
+each alternative did.
+
+The event benches now run with the 200 ns step (175 ns in ``startup``,
+150 ns in ``ramp``), and the rows that still get no figure stay pending
+with this reason. A transistor model with Newton
 limiting, or a simulator that restarts a rejected step from the last
 accepted solution, would let the benches go back to long steps.

@@ -35,8 +35,10 @@ threshold is therefore
 
 ## Results
 
-No analog cell is drawn yet, so every analog figure comes from the schematic
-netlists of the leaf cells. The limits are the specification's, and every open item stands in
+The CC-PGA is drawn (`layout/cc_pga.py`, described in
+`doc/cc_pga_layout.rst`), and every channel bench runs on its extracted
+netlist. The other leaf cells are not drawn yet and run as schematic netlists
+with estimated wire loads, so each channel figure below comes from that mix. The limits are the specification's, and every open item stands in
 `signoff/pending` with its reason. All figures below come from one `.ci/run` of this
 tree on a clean clone on 2026-12-20, whose last step is the whole
 `signoff run signoff/kasdel.toml` (the run that `make check` repeats).
@@ -99,8 +101,11 @@ everything:
 
 `make` netlists the leaf cells from xschem, builds the acknowledge logic for
 ngspice's d_cosim with Verilator and runs the function bench at typical.
-`make check` runs the tests of our measurement scripts (`tests/run.tcl`) and
-then `signoff run signoff/kasdel.toml`. The last line of that run is the
+`make layout` draws the CC-PGA into `build/layout/cc_pga.gds` with KLayout
+and the kit's PCells. `make check` runs the tests of our measurement scripts
+(`tests/run.tcl`), then `signoff run signoff/cc_pga.toml` (DRC, LVS and
+extraction of the CC-PGA, and its loop on the extracted netlist) and
+`signoff run signoff/kasdel.toml` (the channel). The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason.
 
@@ -114,6 +119,14 @@ both, which are the figures of the `logic` bench in the configuration.
 prints its figures (see below). signoff runs the same script as the `flow`
 bench.
 
+`make nodeset` rewrites `benches/parts/theta_high_nodeset.inc`, the
+operating point at tt from which the `theta_high` bench starts its solver
+(half of its mismatch samples found none from a cold start). The committed
+file was written before the CC-PGA was drawn. Written again from the drawn
+channel, it made `theta_high` stop at tt with "timestep too small", so we
+kept the earlier one (design failure note "Event transients stop with
+timestep too small").
+
 `make crossed` runs each block's shortest bench at the corners that cross
 the locked ones (fast transistors at 3.0 V, slow with best-case passives and
 so on). It is not part of CI, and its last results are in
@@ -125,11 +138,12 @@ so on). It is not part of CI, and its last results are in
 | `spice/kasdel_channel.spice` | channel top level |
 | `benches/` | ngspice decks, shared bench parts in `parts/`, the event measurement `events.tcl` |
 | `rtl/` | `aer_ack.sv`, its d_cosim shell, its Icarus benches with the behavioural pixel, and `run_logic.tcl` |
+| `layout/` | KLayout script that draws the CC-PGA |
 | `flow/` | OpenROAD flow configuration, constraints and script for `aer_ack` |
-| `signoff/` | configuration, the locked limits and the pending list |
+| `signoff/` | channel configuration, the locked limits, the CC-PGA's own configuration and limits, and the pending list |
 | `corners/` | configuration of the crossed corners, run outside CI by `make crossed` |
 | `tests/` | tests of the measurement scripts, and the planted faults in `faults/` |
-| `doc/` | design review, CPU table, design failure notes |
+| `doc/` | design review, CPU table, CC-PGA layout, crossed corners, design failure notes |
 
 ## Acknowledge logic flow
 
