@@ -2,12 +2,13 @@ CPU time of the CI run
 ======================
 
 The table comes from one ``.ci/run`` of this tree on a clean clone on
-2026-12-20 on an 8-core machine, which took 22 min 50 s of wall time and
-156 CPU-minutes (``time`` around the whole run, the build and the tests
-included). signoff does not report
-the CPU time of each run, so the time of a run below is the wall time
-between its deck and its last output file. Each run is one ngspice thread,
-and with eight of them at once the wall time is close to the CPU time.
+2026-12-20 on an 8-core machine, with the CC-PGA extracted from its layout,
+which took 26 min 21 s of wall time and 184 CPU-minutes (``time`` around the
+whole run, the build, the tests, the CC-PGA's own configuration and the flow
+included). signoff does not report the CPU time of each run, so the time of
+a run below is the wall time between its deck and its last output file. Each
+run is one ngspice thread, and with eight of them at once the wall time is
+close to the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -18,47 +19,51 @@ and with eight of them at once the wall time is close to the CPU time.
      - How the runs ended
    * - theta_high
      - 4 + 1 at 180 mV + 30 samples
-     - 232, 257, 257, 236; 325 at 180 mV; 2,778 s for the 30 samples, 201 to 235 s for those that finished
-     - finished, except 15 samples whose operating point failed and 4 that stopped with "timestep too small"
+     - 189, 164, 209, 177; 181 at 180 mV; 4,820 s for the 30 samples, 159 to 221 s for those that finished
+     - finished, except the 180 mV case and 6 samples, which stopped with "timestep too small"
    * - theta_wide
      - 4
-     - 203, 225, 222, 223
+     - 164, 186, 170, 168
      - finished
    * - ramp
      - 4
-     - 372, 421, 418, 399
+     - 361, 429, 410, 419
      - finished (150 ns maximum step)
    * - step_decade
      - 4
-     - 355, 377, 362, 339
+     - 264, 350, 312, 292
      - finished
    * - function
      - 4
-     - 45, 54, 49, 45
+     - 37, 45, 39, 37
      - finished
    * - startup
      - 4
-     - 305, 305, 329, 333
-     - finished
+     - 346, 330, 337, 339
+     - finished (175 ns maximum step)
    * - pga_reset
      - 4
-     - 24, 24, 23, 18
+     - 24, 21, 26, 18
      - finished
    * - modulator_step
      - 4
-     - 21, 20, 19, 21
+     - 19, 20, 20, 20
      - finished
    * - power
      - 1
-     - 4
+     - 6
      - finished
    * - noise, dark and the three loop benches
      - 4 each
-     - 3 at most
+     - 4 at most
+     - finished
+   * - CC-PGA configuration (DRC, LVS, extraction, ``loop_pga``)
+     - 1 + 4
+     - about 30 s in all
      - finished
 
-The contrast-threshold, decade-step and start-up benches run with a maximum
-step of 200 ns and the ramp bench with 150 ns (see the design failure note on
+The contrast-threshold and decade-step benches run with a maximum step of
+200 ns, the start-up bench with 175 ns and the ramp bench with 150 ns (see the design failure note on
 event transients), so about half of their 20,000 to 50,000 time points are
 there only to keep the step short, at about 8 ms a point. That puts them over
 the 2-minute budget of a run and the whole run over its 120 CPU-minutes, most
@@ -72,6 +77,7 @@ period instead of twice (see the note on the periphery logic), and the
 bench reset lasts three clocks instead of 5 us, which removed the 2,200
 points that the old reset cost.
 
-The ``logic`` and ``flow`` benches came after that run. Alone, with
-``signoff sim`` on the same tree, ``logic`` took a few seconds and ``flow``
-1 min 34 s of wall time and 1.8 CPU-minutes (the flow runs on two threads).
+The ``logic`` and ``flow`` benches run inside the same signoff run. Alone,
+with ``signoff sim`` on an earlier tree, ``logic`` took a few seconds and
+``flow`` 1 min 34 s of wall time and 1.8 CPU-minutes (the flow runs on two
+threads).

@@ -5,7 +5,8 @@ The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
 it. "Result" gives the figures of the whole ``signoff run`` of this tree on
-2026-12-20, on the schematic netlists, unless the row names another run.
+2026-12-20, with the CC-PGA extracted from its layout and the other cells as
+schematic netlists, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - fatal
      - Saturating pair of diode-connected pFETs with bulk at vdd.
      - ``ramp`` at every corner; ``loop_pga`` prints the current at +-0.9 V
-     - pair current 0.0008 pA at tt and 0.033 pA at ff_hot (limit 0.3 pA)
+     - pair current 0.0013 pA at tt and 0.0015 pA at ff_hot (limit 0.3 pA);
+       ``ramp`` 0.9 to 2.5 % and no OFF event, met
    * - 3
      - At 100 pA the photoreceptor loop has about 15 degrees of margin with the
        bench photodiode.
@@ -47,8 +49,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - Ramps of 1 ms, under 1 % of the shortest high-pass time constant (CC-PGA
        corner 0.04 to 0.09 Hz); the CC-PGA excursion is printed.
      - ``theta_high``, ``theta_wide`` print ``pga_excursion_mv``
-     - theta_high 0.84 to 1.37 %, theta_wide 6.65 to 11.2 %, all met; CC-PGA
-       excursion 328 to 416 mV in the high range
+     - theta_high 0.87 to 1.44 %, theta_wide 6.73 to 11.4 %, all met; CC-PGA
+       excursion 262 to 343 mV in the high range
    * - 5
      - The CPU budget does not close with a free-running bench clock.
      - serious
@@ -70,7 +72,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - minor
      - Count over the ramp and 1 ms after it.
      - ``ramp_no_off``
-     - 0 OFF events at ss_cold, ss_hot and ff_hot; no figure at tt (listed)
+     - 0 OFF events at every corner, met
    * - 8
      - 70 dB of CC-PGA gain misses the 2 % gain error with a noise gain of 73.
      - minor
@@ -115,7 +117,7 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        the width of ``rst``.
      - ``startup`` runs its later resets at 100 ns; own row
        ``pga_reset_margin``
-     - stretch 1.40 to 2.32 times the settling (see 21); ``startup`` after
+     - stretch 1.81 to 2.76 times the settling (see 21); ``startup`` after
        the 100 ns resets: 2 to 3 events for the high-range step, met
    * - 14
      - The bench photodiode (dantenna) leaked 23 to 162 pA through its
@@ -143,8 +145,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - own row ``comparator_release``; own rows ``theta_*_wrong_*``
      - release 0.23 to 0.27 us against Delay2 of 0.99 to 1.18 us (Delay2 from
        a rerun of the ``function`` deck at each corner with the phases
-       saved), met; ``theta_high`` at ss_cold still had one OFF event in its
-       rising ramp (listed)
+       saved), met; no event of the wrong polarity in any theta ramp at any
+       corner
    * - 17
      - The bench reset ran the clock for 256 cycles, and each event cost about
        265 points, most of them while the clock ran.
@@ -154,8 +156,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - the CPU table ("CPU time of the CI run")
      - the reset now costs almost nothing and an event about 400 points, but
        the event benches need a 200 ns maximum step (150 ns in ``ramp``)
-       against Newton divergence, so a run takes 3.4 to 7 minutes (listed as
-       ``cpu_budget``)
+       against Newton divergence (175 ns in ``startup``), so a run takes 2.7
+       to 7.2 minutes (listed as ``cpu_budget``)
    * - 18
      - ``loop_pga`` at ss_hot found no true operating point.
      - serious
@@ -163,7 +165,8 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        Newton. The bench now measures the cell's own pseudo-resistor through
        its DC hold and checks each operating point.
      - ``loop_pga`` prints ``supply_na`` and ``opamp_gain_db`` at every corner
-     - 61.5 to 62.4 nA and 111.7 to 112.0 dB; margin 51.4 degrees at worst
+     - 61.5 to 62.4 nA and 111.7 to 112.0 dB; margin 66.0 degrees at worst,
+       extracted
    * - 19
      - ``pga_reset`` and ``modulator_step`` ran in no row.
      - minor
@@ -183,9 +186,12 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
        the CC-PGA unreset.
      - fatal in the plan
      - Stretch of at least 1.3 times the CC-PGA settling. The settling grew to
-       46 to 49 us at 70 C, so the stretch capacitor was enlarged.
-     - own row ``pga_reset_margin``
-     - 1.40 (ff_hot) to 2.32 (ss_cold), met
+       46 to 49 us at 70 C, so the stretch capacitor was enlarged. On the
+       extracted CC-PGA the reset loop rang, so Cc was enlarged as well
+       (design failure note "CC-PGA rings in reset after extraction").
+     - own row ``pga_reset_margin``; ``make crossed`` at 3.0 V and 70 C
+     - 1.81 (ff_hot) to 2.76 (ss_cold), met; 1.45 at the fast, hot and 3.0 V
+       crossing
    * - 22
      - Acknowledging two requests stops the hang but not a double dump.
      - serious
@@ -209,4 +215,4 @@ it. "Result" gives the figures of the whole ``signoff run`` of this tree on
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 372 to 421 s, over the budget (listed)
+     - ``ramp`` takes 361 to 429 s, over the budget (listed)

@@ -97,7 +97,9 @@ drawn one, ``theta_high`` finished at all four corners. ``startup``
 stopped at ss_hot with a 150 ns step and finished at every corner with
 175 ns. Which setting finishes cannot be told in advance. We keep the ones
 with which every locked corner finishes, and the record above says what
-each alternative did.
+each alternative did. In the whole run with them every locked corner of
+every bench finished, while the 180 mV case stopped at 1.20 ms and 6 of the
+30 samples between 0.30 and 1.07 ms.
 
 The event benches now run with the 200 ns step (175 ns in ``startup``,
 150 ns in ``ramp``), and the rows that still get no figure stay pending

@@ -38,55 +38,60 @@ threshold is therefore
 The CC-PGA is drawn (`layout/cc_pga.py`, described in
 `doc/cc_pga_layout.rst`), and every channel bench runs on its extracted
 netlist. The other leaf cells are not drawn yet and run as schematic netlists
-with estimated wire loads, so each channel figure below comes from that mix. The limits are the specification's, and every open item stands in
-`signoff/pending` with its reason. All figures below come from one `.ci/run` of this
-tree on a clean clone on 2026-12-20, whose last step is the whole
-`signoff run signoff/kasdel.toml` (the run that `make check` repeats).
+with estimated wire loads. "Extracted" marks the rows whose bench runs the
+CC-PGA alone, so every other channel figure comes from that mix. The limits
+are the specification's, and every open item stands in `signoff/pending`
+with its reason. All figures below come from one `.ci/run` of this tree on a
+clean clone on 2026-12-20, whose last steps are the whole
+`signoff run signoff/cc_pga.toml` and `signoff run signoff/kasdel.toml` (the
+runs that `make check` repeats).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | function_typical | at least 2 events | 3 events | tt | met |
 | function_corners | at least 2 events | 3 to 4 events | tt | met |
-| theta_high_on | 0.6 to 1.6 % | 0.84 to 1.08 % | ff_hot to ss_cold | met |
-| theta_high_off | 0.6 to 1.6 % | 1.07 to 1.37 % | ss_hot to ss_cold | met |
-| theta_wide_on | 5 to 13 % | 6.65 to 9.54 % | ff_hot to ss_cold | met |
-| theta_wide_off | 5 to 13 % | 8.78 to 11.2 % | ss_hot to ss_cold | met |
-| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff; 0.013 and 0.011 computed outside signoff from the figures of the 11 of 30 samples that finish | tt | open |
-| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.52 % and 0.79 % | tt | printed |
-| noise_front_end | at most 100 uV | 73.5 uV (40.7 to 73.5) | ff_hot | met |
-| ramp_on_count | within 10 % | -0.2 to 8.3 % | ff_hot to ss_cold | met |
-| ramp_no_off | no OFF event | 1 event at ss_cold, 0 at the other corners | ss_cold | open |
+| theta_high_on | 0.6 to 1.6 % | 0.87 to 1.28 % | ff_hot to ss_cold | met |
+| theta_high_off | 0.6 to 1.6 % | 1.12 to 1.44 % | ss_hot to ss_cold | met |
+| theta_wide_on | 5 to 13 % | 6.73 to 9.64 % | ff_hot to ss_cold | met |
+| theta_wide_off | 5 to 13 % | 8.88 to 11.4 % | ss_hot to ss_cold | met |
+| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 6 of 30 samples stop; 0.043 and 0.013 computed outside signoff from the figures of the 24 that finish | tt | open |
+| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | no figure, the 180 mV run stops | tt | printed |
+| noise_front_end | at most 100 uV | 77.1 uV (42.5 to 77.1) | ff_hot | met |
+| ramp_on_count | within 10 % | 0.9 to 2.5 % | ff_hot to tt | met |
+| ramp_no_off | no OFF event | 0 events | all | met |
 | static_power | at most 1.5 uW | 0.847 uW | tt | met |
 | loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
-| loop_pga | at least 45 deg | 51.4 deg (51.4 to 55.8) | ff_hot | met |
+| loop_pga | at least 45 deg | 66.0 deg (66.0 to 69.7), extracted | ff_hot | met |
+| cc_pga_loop (CC-PGA configuration) | at least 45 deg | 66.0 deg, extracted | ff_hot | met |
 | loop_modulator | at least 45 deg | 79.7 deg (79.7 to 81.8) | ss_cold | met |
 | startup | at least 2 events | 3 to 4 events | all | met |
 | photodiode_dark (own) | at most 3 pA | 2.50 pA (1.98 to 2.50) | ss_hot | met |
 | comparator_release (own) | at most 0.33 us | 0.266 us (0.234 to 0.266) | ff_hot | met |
 | modulator_residue (own) | at most 1 % | 0.63 % (0.25 to 0.63) | ss_hot | met |
-| pga_reset_margin (own) | at least 1.3 | 1.40 (1.40 to 2.32) | ff_hot | met |
-| step_decade_up, step_decade_down (own) | within 10 % | -25 to -32 % and -18 to -24 % | all | open |
+| pga_reset_margin (own) | at least 1.3 | 1.81 (1.81 to 2.76) | ff_hot | met |
+| step_decade_up, step_decade_down (own) | within 10 % | -20.0 to -28.8 % and -14.5 to -18.6 % | all | open |
 | startup rows after a gain change and a reset (own) | at least 2 events, and no event at constant light | 2 to 3 events; 0 events | all | met |
 | overlap rows (own) | 0 | 0 | all | met |
-| theta_high_wrong_off (own) | 0 | 1 event at ss_cold | ss_cold | open |
-| other wrong-polarity rows (own) | 0 | 0 | all | met |
+| wrong-polarity rows (own) | 0 | 0 | all | met |
 | logic_failures, logic_checks | no failure in at least 50 checks | 0 failures in 352 checks | | met |
 | flow_setup_slack | at least 0 ns | 0.914 ns | slow | met |
 | flow_hold_slack | at least 0 ns | 0.111 ns | fast | met |
 | flow_violations | 0 | 0 | | met |
 | model rows | see the limits file | not built yet | | open |
 
-The logic and flow rows were added after that run. Their figures come from
-the `.ci/run` of the commit that added them, where the `flow` bench took
-about 2 minutes.
+The CC-PGA configuration also passes DRC (no violation), LVS (102 devices
+and 10 ports) and its planted layout fault, and it is signed off on its own
+(SIGNOFF PASS). Its area is 6382 um² and its wiring 272 fF.
 
-The event benches run with a maximum step of 200 ns (150 ns in the ramp
-bench), because with the kit's transistor model a handshake gate that
-switches inside a long step can send Newton astray for good. That makes a
-contrast-threshold run take about 4 minutes and a ramp, decade-step or
-start-up run 5 to 7, over the 2-minute budget. The design failure note "Event transients stop with timestep too
-small" says what was found and tried, and the CPU table in `doc/` has the
-time of every run.
+The event benches run with a maximum step of 200 ns (175 ns in the start-up
+bench and 150 ns in the ramp bench), because with the kit's transistor model
+a handshake gate that switches inside a long step can send Newton astray for
+good. That makes a contrast-threshold run take about 3 minutes and a ramp,
+decade-step or start-up run 4.4 to 7.2, over the 2-minute budget. The design
+failure note "Event transients stop with timestep too small" says what was
+found and tried, including which step and starting point each bench needs
+to finish at every corner, and the CPU table in `doc/` has the time of every
+run.
 
 ## Building and checking
 
