@@ -97,9 +97,11 @@ schematic netlists, unless the row names another run.
        than one delta and about a third of the events are lost.
      - serious
      - Not fixed yet. The rule for the design: the signal slope at the
-       modulator input must stay under one delta per event cycle.
+       modulator input must stay under one delta per event cycle. Three
+       attempts (design failure note "Decade light step loses events") got
+       the ON count to -20.5 % at best.
      - own rows ``step_decade_up`` and ``step_decade_down``
-     - -25 to -32 % and -18 to -24 % against 10 %: missed, listed
+     - -20 to -29 % and -15 to -19 % against 10 %: missed, listed
    * - 12
      - A channel reset leaves the modulator output at a rail and charge on its
        virtual ground that nothing clears, so a burst of false OFF events
