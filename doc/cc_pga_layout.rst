@@ -134,7 +134,7 @@ Cin. The Cfb unit and its lead put 0.52 fF of wiring between vpga and vx,
 against about 0.30 fF for each Cin unit, which lowers the high-range gain
 from 36.1 dB to about 35.7 dB.
 
-n1 carries 16 fF and vpga 48 fF. The loop margin is most sensitive to n1,
+n1 carries 16 fF and vpga 49 fF. The loop margin is most sensitive to n1,
 whose track runs the length of the channel from M2U to the second stage.
 rst_b couples 0.07 fF onto vx, which adds to the dummy's charge at reset
 release.

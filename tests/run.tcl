@@ -390,22 +390,23 @@ test nodeset_keeps_circuit_nodes {
     near [dict get $voltages xrig.vb_pga] 0.5557 1e-4
 }
 
-test nodeset_nan_fails {
+# operating-point listing that must be refused
+proc nodeset_refuses {text pattern} {
     set folder [scratch]
-    write [file join $folder op_point.txt] "vdd = 3.3\nxrig.vb_pga = -nan\n"
-    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "*not a number*"
+    write [file join $folder op_point.txt] $text
+    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} $pattern
+}
+
+test nodeset_nan_fails {
+    nodeset_refuses "vdd = 3.3\nxrig.vb_pga = -nan\n" "*not a number*"
 }
 
 test nodeset_garbled_line_fails {
-    set folder [scratch]
-    write [file join $folder op_point.txt] "vdd = 3.3\nNo. of Data Rows : 1\n"
-    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "*unparsed line*"
+    nodeset_refuses "vdd = 3.3\nNo. of Data Rows : 1\n" "*unparsed line*"
 }
 
 test nodeset_empty_fails {
-    set folder [scratch]
-    write [file join $folder op_point.txt] "vdd#branch = 1e-9\n"
-    must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "*no node voltage*"
+    nodeset_refuses "vdd#branch = 1e-9\n" "*no node voltage*"
 }
 
 test nodeset_missing_file_fails {
