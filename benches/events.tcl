@@ -11,6 +11,7 @@
 #   least NAME FIGURE FIGURE ...
 #   total NAME FIGURE FIGURE ...
 #   count_error NAME COUNT_FIGURE THETA_FIGURE SPAN
+#   ratio NAME NUMERATOR_FIGURE DENOMINATOR_FIGURE
 # An event is a falling edge of its request line.  Figures are printed as
 # "NAME = value" in the order given.
 
@@ -203,6 +204,23 @@ proc events::run {folder} {
                 number $span $where
                 set expected [expr {$span / ([dict get $figures $theta_name] / 100.0)}]
                 set value [expr {100.0 * ([dict get $figures $count_name] / $expected - 1.0)}]
+            }
+            ratio {
+                if {[llength $rest] != 3} {
+                    error "$where: ratio takes NAME NUMERATOR DENOMINATOR"
+                }
+                set values {}
+                foreach name [lrange $rest 1 2] {
+                    if {![dict exists $figures $name]} {
+                        error "$where: unknown figure $name"
+                    }
+                    lappend values [dict get $figures $name]
+                }
+                lassign $values numerator denominator
+                if {$denominator == 0} {
+                    error "$where: ratio over a zero [lindex $rest 2]"
+                }
+                set value [expr {double($numerator) / $denominator}]
             }
             default {
                 error "$where: unknown measure '[lindex $fields 0]'"

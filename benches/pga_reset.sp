@@ -53,7 +53,7 @@ vin vsf 0 pwl(0 2.0 100u 2.0 100.5u 1.985 490u 1.985 490.5u 1.987 540u 1.987 540
 vgain gain 0 pwl(0 {vdd} 755u {vdd} 755.1u 0)
 
 .control
-save v(vpga) v(vx) v(rst) v(rst_pga) v(vdd)
+save v(vpga) v(vx) v(rst) v(rst_pga) v(rst_dm) v(vdd)
 tran 0.1u 960u 0 0.2u
 
 meas tran supply find v(vdd) at=1u
@@ -84,6 +84,25 @@ meas tran drift_end find v(vpga) at=$&drift_at
 let drift_high = (drift_end - released) / 30e-6
 let reset_step_mv = (released - reset_final - drift_high * 50e-6) * 1e3
 echo "reset_step_mv = $&reset_step_mv"
+
+* settling after the long reset to within 2.5 mV of the settled line (80 to
+* 100 us after the release), which takes out the leakage drift
+let settled_at = long_end + 80e-6
+let settled_end_at = long_end + 100e-6
+meas tran settled find v(vpga) at=$&settled_at
+meas tran settled_end find v(vpga) at=$&settled_end_at
+let settled_slope = (settled_end - settled) / 20e-6
+let fine_error = abs(v(vpga) - settled - settled_slope * (time - settled_at))
+meas tran fine_at when fine_error=2.5e-3 cross=last from=$&long_end to=$&settled_at
+let settle_fine_us = (fine_at - long_end) * 1e6
+echo "settle_fine_us = $&settle_fine_us"
+
+* modulator reset released after the CC-PGA's fine settling
+meas tran dm_release when v(rst_dm)=$&half fall=2
+let dm_delay_us = (dm_release - long_end) * 1e6
+let dm_margin = dm_delay_us / settle_fine_us
+echo "dm_delay_us = $&dm_delay_us"
+echo "dm_margin = $&dm_margin"
 
 * stretch of a 60 ns periphery reset, against the settling time
 meas tran short_fall when v(rst)=$&half fall=3

@@ -19,7 +19,6 @@ Kasdel start-up: supply ramp, reset and the +0.4 step; then a gain change and a 
 .csparam t_settled = {t_settled}
 .csparam t_wide_down = {t_settled + 400u}
 .csparam t_gain = {t_gain}
-.csparam t_quiet_gain = {t_gain + 150u}
 .csparam t_high = {t_high}
 .csparam t_high_down = {t_high + 400u}
 .csparam t_burst = {t_burst}
@@ -116,20 +115,21 @@ echo "handshake_at_reset = $&busy"
 if busy = 0
   echo "error: the reset did not land inside a handshake"
 end
-let t_quiet_reset = t_reset + 150u
 
 echo "threshold $&threshold" > measure.txt
 echo "count on_events on $&t_settled $&t_wide_down" >> measure.txt
 echo "count off_events off $&t_wide_down $&t_gain" >> measure.txt
 echo "least events_both on_events off_events" >> measure.txt
-echo "count quiet_gain_on on $&t_quiet_gain $&t_high" >> measure.txt
-echo "count quiet_gain_off off $&t_quiet_gain $&t_high" >> measure.txt
+* from the reset itself: the latches, Delay1 and the phases stay cleared
+* until rst_dm falls, so not even a handshake cut by the reset may send one
+echo "count quiet_gain_on on $&t_gain $&t_high" >> measure.txt
+echo "count quiet_gain_off off $&t_gain $&t_high" >> measure.txt
 echo "total quiet_gain_events quiet_gain_on quiet_gain_off" >> measure.txt
 echo "count high_on_events on $&t_high $&t_high_down" >> measure.txt
 echo "count high_off_events off $&t_high_down $&t_burst" >> measure.txt
 echo "least high_events_both high_on_events high_off_events" >> measure.txt
-echo "count quiet_reset_on on $&t_quiet_reset $&t_back" >> measure.txt
-echo "count quiet_reset_off off $&t_quiet_reset $&t_back" >> measure.txt
+echo "count quiet_reset_on on $&t_reset $&t_back" >> measure.txt
+echo "count quiet_reset_off off $&t_reset $&t_back" >> measure.txt
 echo "total quiet_reset_events quiet_reset_on quiet_reset_off" >> measure.txt
 echo "count reset_off_events off $&t_back $&t_again" >> measure.txt
 echo "count reset_on_events on $&t_again $&t_stop" >> measure.txt

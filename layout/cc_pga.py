@@ -62,7 +62,10 @@ CORRIDOR = {net: col_x(8) + CU + ENC + 2.6 + 0.7 * number
 # the next device to that x, and "island" starts the nFET row's well island.
 # Left of the vx trunk sit only the input pair and the mirror, so no
 # switching net's track crosses the trunk. The gaps in the pFET row let the
-# trunk, its vss shields and the corridor's risers through.
+# trunk, its vss shields and the corridor's risers through. The reset switch
+# sits next to the trunk, so the dummy's vx straps pass the rst_sw end of its
+# gate rather than the switch's straps passing the rst_b end of the dummy's.
+# The trimmed lengths count on these couplings.
 
 NROW = [
     ("M1U", "n", 4.0, 2.0, "n1d", "vx_amp", "ma"),
@@ -70,8 +73,8 @@ NROW = [
     ("M2L", "n", 4.0, 2.0, "tail", "vref", "mb"),
     ("M2U", "n", 4.0, 2.0, "mb", "vref", "n1"),
     lane + 0.65,
-    ("MDUM", "n", 0.3, 0.45, "vx", "rst_b", "vx"),
-    ("MRST", "n", 0.3, 1.95, "vx", "rst_sw", "vpga"),
+    ("MRST", "n", 0.3, 0.93, "vx", "rst_sw", "vpga"),
+    ("MDUM", "n", 0.3, 0.6, "vx", "rst_b", "vx"),
     ("MIRN", "n", 0.3, 0.45, "vss", "rst", "rst_n"),
     ("MIRSN", "n", 0.3, 0.45, "vss", "rst_n", "rst_sw"),
     ("MIRDN", "n", 0.3, 0.45, "vss", "rst_sw", "rst_b"),
@@ -98,8 +101,9 @@ PROW = [
     ("MIRSP", "p", 0.3, 0.4, "vdd", "rst_n", "rst_sw"),
     CORRIDOR["vss"] + 1.1,
     ("MIRDP", "p", 0.3, 0.4, "vdd", "rst_sw", "rst_b"),
-    ("MGOP", "p", 0.3, 0.4, "vpga", "gain", "grp"),
+    # MGRP keeps a vpga stub away from the rst_sw gate stub
     ("MGRP", "p", 0.3, 0.4, "vref", "gain_b", "grp"),
+    ("MGOP", "p", 0.3, 0.4, "grp", "gain", "vpga"),
     ("M6a", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
     ("M6b", "p", 1.0, 4.0, "vpga", "n1", "vdd"),
     ("M6c", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
@@ -107,9 +111,14 @@ PROW = [
     ("M6e", "p", 1.0, 4.0, "vdd", "n1", "vpga"),
 ]
 
-# empty names are spare tracks that keep mb, n1d and n1 off their neighbours
-TRACKS = ["vss", "vx_amp", "vref", "tail", "ma", "", "mb", "", "n1d", "", "vb_pga", "vpga", "grp",
-          "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_sw", "rst_b", "prm", "vdd", "", "", "n1", ""]
+# empty names are spare tracks that keep mb, n1d and n1 off their neighbours.
+# rst_sw runs lowest to keep its stubs short beside the vpga stubs, because
+# what it couples into vpga while the reset switch is still on reaches vx.
+# prm sits beyond vdd and away from rst_b. With the two tracks side by side
+# every release kicked prm up by 0.25 to 0.4 V, and at 70 C the
+# pseudo-resistor then drifted vpga.
+TRACKS = ["rst_sw", "vss", "vx_amp", "vref", "tail", "ma", "", "mb", "", "n1d", "", "vb_pga", "vpga", "grp",
+          "cl_top", "gain", "gain_b", "rst", "rst_n", "rst_b", "vdd", "prm", "", "", "n1", ""]
 PORTS_ON_TRACKS = ["vdd", "vss", "vx_amp", "vref", "vb_pga", "gain", "rst", "vpga"]
 
 START = 2.8

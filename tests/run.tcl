@@ -185,6 +185,24 @@ test count_error_known_answer {
     near [figure $figures error] [expr {100.0 * (12 / 23.02585 - 1)}] 1e-3
 }
 
+test ratio_known_answer_in_both_orders {
+    set folder [scratch]
+    # falling edges 1 ms apart for ON and 2 ms apart for OFF at the same rate
+    waveform $folder [growing_pulses 1.005e-3 8 1e-3] [growing_pulses 1.505e-3 8 2e-3] 0.02
+    set text "threshold 1.65\ntheta on_pct on 10 0 0.02\ntheta off_pct off 10 0 0.02\n"
+    set figures [measure $folder "${text}ratio off_over_on off_pct on_pct\nratio on_over_off on_pct off_pct\n"]
+    near [figure $figures off_over_on] 2.0 1e-6
+    near [figure $figures on_over_off] 0.5 1e-6
+}
+
+test ratio_unknown_figure_and_zero_fail {
+    set folder [scratch]
+    waveform $folder [growing_pulses 1.005e-3 5 1e-3] {}
+    must_fail {measure $folder "threshold 1.65\ncount on on 0 0.02\nratio r on off\n"} "*unknown figure off*"
+    must_fail {measure $folder "threshold 1.65\ncount on on 0 0.02\ncount off off 0 0.02\nratio r on off\n"} "*zero off*"
+    must_fail {measure $folder "threshold 1.65\ncount on on 0 0.02\nratio r on\n"} "*ratio takes*"
+}
+
 test overlap_counts_each_entry {
     set folder [scratch]
     # two overlaps: OFF falls inside the first ON pulse, then ON falls
@@ -412,6 +430,79 @@ test nodeset_empty_fails {
 test nodeset_missing_file_fails {
     set folder [scratch]
     must_fail {nodeset::node_voltages [file join $folder op_point.txt]} "cannot read*"
+}
+
+source [file join $here dump_fit_tests.tcl]
+
+# The reset deck's own .control block on synthetic waveforms: rst_pga falls
+# 76.8 us after the long reset, and vpga settles with a known time constant
+namespace eval reset_deck {
+    variable release 376.8e-6
+    variable rst "pwl(0 3.3 5u 3.3 5.002u 0 150u 0 150.002u 3.3 300u 3.3 300.002u 0 650u 0 650.002u 3.3 650.062u 3.3 650.064u 0 750u 0 750.002u 3.3 760u 3.3 760.002u 0)"
+    variable rst_pga "pwl(0 3.3 80u 3.3 80.01u 0 150u 0 150.01u 3.3 376.8u 3.3 376.81u 0 650u 0 650.01u 3.3 726.9u 3.3 726.91u 0 750u 0 750.01u 3.3 840u 3.3 840.01u 0)"
+    # rst_dm falls 30 us after each rst_pga
+    variable rst_dm "pwl(0 3.3 110u 3.3 110.01u 0 150u 0 150.01u 3.3 406.8u 3.3 406.81u 0 650u 0 650.01u 3.3 756.9u 3.3 756.91u 0 750u 0 750.01u 3.3 870u 3.3 870.01u 0)"
+}
+
+proc reset_deck::vpga {step tau drift extra} {
+    variable release
+    set after "1.65 + $step + $drift * (time - $release) - $step * exp(-(time - $release) / $tau)"
+    set reset "1.65 + 0.95 * exp(-(time - 150e-6) / 5e-6)"
+    set gain "(time > 490.5e-6 && time < 540.5e-6 ? -0.116 : 0) + (time > 900.5e-6 && time < 930.5e-6 ? -0.08 : 0)"
+    return "time < 150e-6 ? 2.6 : (time < $release ? $reset : $after + $gain + $extra)"
+}
+
+# figures the deck prints for one synthetic vpga
+proc reset_deck::run {step tau drift {extra 0} {rst_pga ""}} {
+    variable rst
+    variable rst_dm
+    if {$rst_pga eq ""} {
+        set rst_pga $reset_deck::rst_pga
+    }
+    set handle [open [file join $::root benches pga_reset.sp]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?s)\n\.control\n(.*?)\n\.endc} $text -> control]} {
+        error "no .control block in pga_reset.sp"
+    }
+    set folder [scratch]
+    set deck [file join $folder case.sp]
+    write $deck [join [list "reset deck case" "vsupply vdd 0 3.3" "vrst rst 0 $rst" \
+        "vrst_pga rst_pga 0 $rst_pga" "vrst_dm rst_dm 0 $rst_dm" \
+        "bvpga vpga 0 v = [vpga $step $tau $drift $extra]" "vx vx 0 1.65" \
+        ".control" $control ".endc" ".end"] "\n"]
+    catch {exec ngspice -b $deck 2>@1} output
+    set figures {}
+    foreach {- name value} [regexp -all -inline {\n(\w+) = ([-0-9.e+]+)} $output] {
+        lappend figures [list $name $value]
+    }
+    return $figures
+}
+
+test reset_settle_fine_known_answers {
+    # exponential tails take tau ln(step / 2.5 mV), either sign, with and without drift
+    near [figure [reset_deck::run 20e-3 10e-6 0] settle_fine_us] [expr {10 * log(8)}] 0.3
+    near [figure [reset_deck::run -20e-3 10e-6 0] settle_fine_us] [expr {10 * log(8)}] 0.3
+    near [figure [reset_deck::run 40e-3 10e-6 30] settle_fine_us] [expr {10 * log(16)}] 0.3
+}
+
+test reset_settle_fine_late_excursion_in_both_orders {
+    set late "(time > $reset_deck::release + 30e-6 && time < $reset_deck::release + 31e-6 ? %s : 0)"
+    near [figure [reset_deck::run 20e-3 1e-6 0 [format $late 4e-3]] settle_fine_us] 31 0.25
+    near [figure [reset_deck::run 5e-3 1e-6 0 [format $late 40e-3]] settle_fine_us] 31 0.25
+}
+
+test reset_modulator_release_margin {
+    # rst_dm 30 us after rst_pga, against 10 ln(8) us of settling
+    set figures [reset_deck::run 20e-3 10e-6 0]
+    near [figure $figures dm_delay_us] 30 0.05
+    near [figure $figures dm_margin] [expr {30 / (10 * log(8))}] 0.02
+}
+
+test reset_settle_fine_no_excursion_or_release_gives_no_figure {
+    must_fail {figure [reset_deck::run 0 10e-6 0] settle_fine_us} "no figure*"
+    set stuck "pwl(0 3.3 80u 3.3 80.01u 0 150u 0 150.01u 3.3)"
+    must_fail {figure [reset_deck::run 20e-3 10e-6 0 0 $stuck] settle_fine_us} "no figure*"
 }
 
 puts "[llength $missed] known misses: [join $missed {, }]"

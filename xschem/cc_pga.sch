@@ -328,19 +328,19 @@ C {lab_pin.sym} -180 250 0 1 {name=l205 lab=prm}
 C {lab_pin.sym} -180 220 0 1 {name=l206 lab=vdd}
 T {pseudo-resistor, minimum W for least well leakage on vx, long L for low conductance} -110 90 0 0 0.2 0.2 {}
 T {gates on the middle node, so both devices sit at Vsg = 0 and the current saturates} -110 110 0 0 0.2 0.2 {}
-T {prm floats about 0.15 V above vx on its own well leakage} -110 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MRST l=1.95u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {prm floats above vx on its own well leakage, about 0.15 V at 27 C and 1.3 to 1.6 V at 70 C} -110 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MRST l=0.93u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l207 lab=vpga}
 C {lab_pin.sym} 80 100 0 0 {name=l208 lab=rst_sw}
 C {lab_pin.sym} 120 130 0 1 {name=l209 lab=vx}
 C {lab_pin.sym} 120 100 0 1 {name=l210 lab=vss}
-T {long reset switch, L trimmed at tt so its vx share of channel charge cancels the dummy (a 0.1 um step moves vpga by about 9 mV)} 190 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=MDUM l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset switch, minimum W, L trimmed on the extracted layout with the dummy (0.05 um moves the release step by 2 to 5 mV). A wider or shorter switch passes more of the rst_sw edge that reaches vpga while it is still on, and that share swings most at ff_hot.} 190 90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=MDUM l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l211 lab=vx}
 C {lab_pin.sym} 80 220 0 0 {name=l212 lab=rst_b}
 C {lab_pin.sym} 120 250 0 1 {name=l213 lab=vx}
 C {lab_pin.sym} 120 220 0 1 {name=l214 lab=vss}
-T {dummy, half the switch gate area, absorbs the channel charge on vx} 190 210 0 0 0.25 0.25 {}
+T {dummy, minimum W, L trimmed on the extracted layout with the switch. Its channel takes back the vx charge of the switch and of the rst_sw kick that the switch lets through.} 190 210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -100 0 0 {name=MIGP l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 1080 -100 0 0 {name=l216 lab=gain}

@@ -73,3 +73,16 @@ C {lab_pin.sym} 620 -150 0 1 {name=l43 lab=stage1}
 C {lab_pin.sym} 580 -120 0 0 {name=l44 lab=stage1}
 C {lab_pin.sym} 620 -90 0 1 {name=l45 lab=stage2}
 C {lab_pin.sym} 620 -120 0 1 {name=l46 lab=vss}
+T {wire loads, about 1 fF of local wiring on each inner net} 900 -440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -360 0 0 {name=Cw_tail model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 -390 0 1 {name=l47 lab=tail}
+C {lab_pin.sym} 900 -330 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 -360 0 0 {name=Cw_mirror model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1020 -390 0 1 {name=l49 lab=mirror}
+C {lab_pin.sym} 1020 -330 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 -240 0 0 {name=Cw_stage1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 -270 0 1 {name=l51 lab=stage1}
+C {lab_pin.sym} 900 -210 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 -240 0 0 {name=Cw_stage2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1020 -270 0 1 {name=l53 lab=stage2}
+C {lab_pin.sym} 1020 -210 0 1 {name=l54 lab=vss}

@@ -7,26 +7,25 @@ E {}
 T {Delta modulator: switched-capacitor amplifier with charge subtraction} -700 -900 0 0 0.40 0.40 {}
 T {Amplifier} -300 -840 0 0 0.30 0.30 {}
 T {tail, 80 nA, same W/L as its bias diode} -30 -780 0 0 0.20 0.20 {}
-T {unequal pair: 16 nA on vref, 64 nA on vg_amp with a 1:4 mirror, so the loop sees 0.8 of the tail as gm instead of 0.5; long L for about 60 dB} -150 -640 0 0 0.20 0.20 {}
-T {1:4 mirror, L 8 um for output resistance; its pole leaves 80 deg of margin} -150 -480 0 0 0.20 0.20 {}
+T {unequal pair of equal 2/2 um units, one on vref (16 nA) and four on vg_amp (64 nA), so the loop sees 0.8 of the tail as gm instead of 0.5. L 2 um keeps the gate load on vg small: with the earlier 8/4 um device a dump was still settling when phi_s ended} -150 -660 0 0 0.20 0.20 {}
+T {1:4 mirror of equal 0.5/8 um units. Units of one width keep the narrow-width shift out of the ratio: a 0.5 um diode against a 2 um output put vg 10 mV below vref} -150 -500 0 0 0.20 0.20 {}
 T {tail: about vref + 0.9 V, raised by the body effect so vdm can pass vrefh} -60 -720 0 0 0.25 0.25 {}
+T {mirror: about 0.6 V (0.5 to 0.7 V over the corners)} -150 -410 0 0 0.25 0.25 {}
+T {offset: vg about 1.6 mV below vref, sigma about 3.7 mV from the kit mismatch figures, two thirds of it from the mirror} -150 -380 0 0 0.20 0.20 {}
 T {vdm: vref at rest, swings from 0.2 V up to about tail - 0.1 V} 60 -440 0 0 0.25 0.25 {}
 T {Capacitors, 2.5 x 2.5 um units of about 10 fF} 400 -840 0 0 0.30 0.30 {}
 T {Bottom plates (MINUS) face vg. The kit model puts its 55 mOhm series resistor on PLUS, and on a node that carries fA that resistor turns double-precision rounding into pA of false current. The Metal5 bottom plate adds little capacitance to vg.} 400 -900 0 0 0.20 0.20 {}
 T {Cin, 16 units, top plates on vpga} 400 -790 0 0 0.25 0.25 {}
 T {Cfb, top plate on vdm} 470 -580 0 0 0.20 0.20 {}
-T {Crst, bottom plate on vss; its top plate is switched} 770 -580 0 0 0.20 0.20 {}
+T {Crst 2.2 x 2.2 um (7.6 fF), bottom plate on vss. With the 3.7 fF of switch junctions and wire on its top plate it moves vdm by vtheta through Cfb and the amplifier's finite gain} 770 -580 0 0 0.20 0.20 {}
 T {vg: vref, held by the loop} 400 -650 0 0 0.25 0.25 {}
 T {reset_cap: vrefh or vrefl, then vref} 780 -620 0 0 0.25 0.25 {}
 T {Charge subtraction} -300 -340 0 0 0.30 0.30 {}
 T {transmission gates, off the virtual ground} -150 -260 0 0 0.20 0.20 {}
 T {S2 (phi_h), S1 (phi_l)} -220 -300 0 0 0.25 0.25 {}
-T {S0 is nFET only because a p+ junction on vg leaks 13 fA at 70 C} 490 -260 0 0 0.20 0.20 {}
-T {half-size dummy takes back the vg share of the injection} 490 -120 0 0 0.20 0.20 {}
-T {second dummy: without it Crst keeps half the channel and every event adds 65 mV} 630 -120 0 0 0.20 0.20 {}
+T {S0 is complementary with no dummies. It is sized so that the two channels and overlaps move vdm by at most 6 mV when it opens (phi_s held long, all corners), and so that the charge each takes from Crst at turn-on cancels too, which keeps the ON and OFF deltas within 2 % of each other. The nFET-only switch with its half-size dummy left about 28 mV at tt. The pFET puts a p+ junction on vg} 490 -290 0 0 0.20 0.20 {}
 T {Across Cfb} 700 -340 0 0 0.30 0.30 {}
-T {reset switch, nFET only like S0} 770 -260 0 0 0.20 0.20 {}
-T {dummy} 770 -120 0 0 0.20 0.20 {}
+T {reset switch, complementary like S0, sized for a step of vdm under 10 mV when it opens} 770 -260 0 0 0.20 0.20 {}
 T {pseudo-resistor, body at vdd} 1070 -260 0 0 0.20 0.20 {}
 T {Wire loads} 1300 -340 0 0 0.30 0.30 {}
 T {vg wiring} 1370 -260 0 0 0.20 0.20 {}
@@ -54,12 +53,12 @@ C {lab_pin.sym} -80 -790 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -120 -760 0 0 {name=l20 lab=vb_dm}
 C {lab_pin.sym} -80 -730 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -80 -760 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -220 -620 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 -620 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -650 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} -240 -620 0 0 {name=l24 lab=vref}
 C {lab_pin.sym} -200 -590 0 1 {name=l25 lab=mirror}
 C {lab_pin.sym} -200 -620 0 1 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 -620 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -620 0 0 {name=M3 l=2u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -650 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 0 -620 0 0 {name=l28 lab=vg_amp}
 C {lab_pin.sym} 40 -590 0 1 {name=l29 lab=vdm}
@@ -69,7 +68,7 @@ C {lab_pin.sym} -200 -490 0 1 {name=l31 lab=mirror}
 C {lab_pin.sym} -240 -460 0 0 {name=l32 lab=mirror}
 C {lab_pin.sym} -200 -430 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} -200 -460 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -460 0 0 {name=M5 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -460 0 0 {name=M5 l=8u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -490 0 1 {name=l35 lab=vdm}
 C {lab_pin.sym} 0 -460 0 0 {name=l36 lab=mirror}
 C {lab_pin.sym} 40 -430 0 1 {name=l37 lab=vss}
@@ -125,7 +124,7 @@ C {lab_pin.sym} 1450 -690 0 1 {name=l70 lab=vg}
 C {sg13g2_pr/cap_cmim.sym} 400 -560 0 0 {name=C17 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -590 0 1 {name=l71 lab=vdm}
 C {lab_pin.sym} 400 -530 0 1 {name=l72 lab=vg}
-C {sg13g2_pr/cap_cmim.sym} 700 -560 0 0 {name=C18 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -560 0 0 {name=C18 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -590 0 1 {name=l73 lab=reset_cap}
 C {lab_pin.sym} 700 -530 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 -240 0 0 {name=M6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -148,31 +147,26 @@ C {lab_pin.sym} 120 -130 0 1 {name=l87 lab=reset_cap}
 C {lab_pin.sym} 80 -100 0 0 {name=l88 lab=phi_l_n}
 C {lab_pin.sym} 120 -70 0 1 {name=l89 lab=vrefl}
 C {lab_pin.sym} 120 -100 0 1 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -240 0 0 {name=M10 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -240 0 0 {name=M10 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -270 0 1 {name=l91 lab=reset_cap}
-C {lab_pin.sym} 400 -240 0 0 {name=l92 lab=phi_s}
+C {lab_pin.sym} 400 -240 0 0 {name=l92 lab=dump_gate}
 C {lab_pin.sym} 440 -210 0 1 {name=l93 lab=vg}
 C {lab_pin.sym} 440 -240 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -100 0 0 {name=M11 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -130 0 1 {name=l95 lab=vg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -100 0 0 {name=M11 l=0.4u w=0.43u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -130 0 1 {name=l95 lab=reset_cap}
 C {lab_pin.sym} 400 -100 0 0 {name=l96 lab=phi_s_n}
 C {lab_pin.sym} 440 -70 0 1 {name=l97 lab=vg}
-C {lab_pin.sym} 440 -100 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -100 0 0 {name=M16 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -130 0 1 {name=l99 lab=reset_cap}
-C {lab_pin.sym} 540 -100 0 0 {name=l100 lab=phi_s_n}
-C {lab_pin.sym} 580 -70 0 1 {name=l101 lab=reset_cap}
-C {lab_pin.sym} 580 -100 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -240 0 0 {name=M12 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -100 0 1 {name=l98 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -240 0 0 {name=M12 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l103 lab=vg}
-C {lab_pin.sym} 680 -240 0 0 {name=l104 lab=rst_dm}
+C {lab_pin.sym} 680 -240 0 0 {name=l104 lab=reset_gate}
 C {lab_pin.sym} 720 -210 0 1 {name=l105 lab=vdm}
 C {lab_pin.sym} 720 -240 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 0 {name=M13 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=M13 l=0.4u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l107 lab=vg}
-C {lab_pin.sym} 680 -100 0 0 {name=l108 lab=rst_dm_n}
-C {lab_pin.sym} 720 -70 0 1 {name=l109 lab=vg}
-C {lab_pin.sym} 720 -100 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 680 -100 0 0 {name=l108 lab=reset_gate_n}
+C {lab_pin.sym} 720 -70 0 1 {name=l109 lab=vdm}
+C {lab_pin.sym} 720 -100 0 1 {name=l110 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 850 -100 0 0 {name=M17 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -130 0 1 {name=l171 lab=reset_cap}
 C {lab_pin.sym} 830 -100 0 0 {name=l172 lab=rst_dm}
@@ -198,3 +192,38 @@ C {lab_pin.sym} 1450 -210 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 -240 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 -270 0 1 {name=l123 lab=reset_cap}
 C {lab_pin.sym} 1600 -210 0 1 {name=l124 lab=vss}
+T {Switch gate drivers} 300 20 0 0 0.30 0.30 {}
+T {Each switch pair is driven from sharp edges one inverter apart. The handshake's phi_s falls slowly for its first volt, so an nFET on phi_s opened about 7 ns before the pFET on phi_s_n and the two charges no longer cancelled. Both now turn off within about 1 ns. phi_s and rst_dm_n are not used} 300 50 0 0 0.20 0.20 {}
+T {dump_gate: phi_s, one inverter after phi_s_n} 430 340 0 0 0.25 0.25 {}
+T {reset_gate_n, reset_gate: rst_dm through one and two inverters} 700 340 0 0 0.25 0.25 {}
+T {minimum inverters: each drives one switch gate of about 1 fF} 430 370 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=M21 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 130 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 400 160 0 0 {name=l202 lab=phi_s_n}
+C {lab_pin.sym} 440 190 0 1 {name=l203 lab=dump_gate}
+C {lab_pin.sym} 440 160 0 1 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 280 0 0 {name=M20 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 250 0 1 {name=l205 lab=dump_gate}
+C {lab_pin.sym} 400 280 0 0 {name=l206 lab=phi_s_n}
+C {lab_pin.sym} 440 310 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 440 280 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 160 0 0 {name=M23 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 130 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 680 160 0 0 {name=l210 lab=rst_dm}
+C {lab_pin.sym} 720 190 0 1 {name=l211 lab=reset_gate_n}
+C {lab_pin.sym} 720 160 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 280 0 0 {name=M22 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 250 0 1 {name=l213 lab=reset_gate_n}
+C {lab_pin.sym} 680 280 0 0 {name=l214 lab=rst_dm}
+C {lab_pin.sym} 720 310 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 720 280 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 850 160 0 0 {name=M25 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 130 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 830 160 0 0 {name=l218 lab=reset_gate_n}
+C {lab_pin.sym} 870 190 0 1 {name=l219 lab=reset_gate}
+C {lab_pin.sym} 870 160 0 1 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 280 0 0 {name=M24 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 250 0 1 {name=l221 lab=reset_gate}
+C {lab_pin.sym} 830 280 0 0 {name=l222 lab=reset_gate_n}
+C {lab_pin.sym} 870 310 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 870 280 0 1 {name=l224 lab=vss}

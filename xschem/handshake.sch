@@ -7,7 +7,7 @@ E {}
 T {Kasdel handshake cell} 0 -400 0 0 0.6 0.6 {}
 T {Every net is a full-swing logic level, 0 or vdd (3.0 to 3.6 V), except the starved nodes d1_n and d2_n, which fall as ramps} 0 -330 0 0 0.3 0.3 {}
 T {(about 3 V/us and 1.5 V/us), d3_n (0.025 V/us), d4_n (0.16 V/us), and the biases vb_d1 and vb_d2 (about 0.5 to 0.7 V).} 0 -300 0 0 0.3 0.3 {}
-T {Idle state: cmp_on = cmp_off = 0, ack_n = 1, r_on_n = r_off_n = 1, q_on = q_off = 0, phi_h = phi_l = phi_s = 0, ack_late = 1, req_on_n = req_off_n = 1.} 0 -270 0 0 0.3 0.3 {}
+T {Idle state: cmp_on = cmp_off = 0, ack_n = 1, run = 1, clr = 0, r_on_n = r_off_n = 1, q_on = q_off = 0, phi_h = phi_l = phi_s = 0, ack_late = 1, req_on_n = req_off_n = 1. In reset (rst or rst_dm high): run = 0, trig = 0 and every phase low.} 0 -270 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=cmp_on}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 420 450 0 1 {name=l23 lab=Md1_s}
 C {lab_pin.sym} 420 420 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Md1b l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 560 0 0 {name=l25 lab=vb_d1}
-C {lab_pin.sym} 420 530 0 1 {name=l26 lab=Md1_s}
+C {lab_pin.sym} 420 530 0 1 {name=l26 lab=Md1_r}
 C {lab_pin.sym} 420 590 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 560 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=Mi_d1p l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -77,29 +77,24 @@ C {lab_pin.sym} 420 810 0 1 {name=l34 lab=trig}
 C {lab_pin.sym} 420 870 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 420 840 0 1 {name=l36 lab=vss}
 T {ON request} 800 -150 0 0 0.4 0.4 {}
-T {r_on_n falls on trig and cmp_on, holds while q_on is set, and is cleared by phi_s or rst. Minimum size, event-rate logic} 800 -110 0 0 0.25 0.25 {}
+T {r_on_n = NAND(trig, cmp_on, phi_s_n, run). It has no hold path of its own: a hold enabled by cmp_on and trig is the set path itself, so the idle gate has one state. The request stays set from trig until the dump, because cmp_on stays tripped until phi_s moves vdm back. Minimum size, event-rate logic} 800 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Mr_onp0 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l37 lab=trig}
 C {lab_pin.sym} 820 -30 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 820 30 0 1 {name=l39 lab=Mr_on_p}
+C {lab_pin.sym} 820 30 0 1 {name=l39 lab=r_on_n}
 C {lab_pin.sym} 820 0 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 140 0 0 {name=Mr_onp1 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 140 0 0 {name=l41 lab=cmp_on}
 C {lab_pin.sym} 820 110 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 820 170 0 1 {name=l43 lab=Mr_on_p}
+C {lab_pin.sym} 820 170 0 1 {name=l43 lab=r_on_n}
 C {lab_pin.sym} 820 140 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 280 0 0 {name=Mr_onp2 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 280 0 0 {name=l45 lab=q_on}
-C {lab_pin.sym} 820 250 0 1 {name=l46 lab=Mr_on_p}
-C {lab_pin.sym} 820 310 0 1 {name=l47 lab=r_on_n}
-C {lab_pin.sym} 820 280 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 420 0 0 {name=Mr_onp3 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 420 0 0 {name=l49 lab=phi_s_n}
 C {lab_pin.sym} 820 390 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 820 450 0 1 {name=l51 lab=r_on_n}
 C {lab_pin.sym} 820 420 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 560 0 0 {name=Mr_onp4 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 560 0 0 {name=l53 lab=rst_n}
+C {lab_pin.sym} 780 560 0 0 {name=l53 lab=run}
 C {lab_pin.sym} 820 530 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 820 590 0 1 {name=l55 lab=r_on_n}
 C {lab_pin.sym} 820 560 0 1 {name=l56 lab=vdd}
@@ -113,45 +108,35 @@ C {lab_pin.sym} 780 840 0 0 {name=l61 lab=cmp_on}
 C {lab_pin.sym} 820 810 0 1 {name=l62 lab=Mr_on_a}
 C {lab_pin.sym} 820 870 0 1 {name=l63 lab=Mr_on_b}
 C {lab_pin.sym} 820 840 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 980 0 0 {name=Mr_onn2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 980 0 0 {name=l65 lab=q_on}
-C {lab_pin.sym} 820 950 0 1 {name=l66 lab=r_on_n}
-C {lab_pin.sym} 820 1010 0 1 {name=l67 lab=Mr_on_b}
-C {lab_pin.sym} 820 980 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1120 0 0 {name=Mr_onn3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1120 0 0 {name=l69 lab=phi_s_n}
 C {lab_pin.sym} 820 1090 0 1 {name=l70 lab=Mr_on_b}
 C {lab_pin.sym} 820 1150 0 1 {name=l71 lab=Mr_on_c}
 C {lab_pin.sym} 820 1120 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1260 0 0 {name=Mr_onn4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1260 0 0 {name=l73 lab=rst_n}
+C {lab_pin.sym} 780 1260 0 0 {name=l73 lab=run}
 C {lab_pin.sym} 820 1230 0 1 {name=l74 lab=Mr_on_c}
 C {lab_pin.sym} 820 1290 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 820 1260 0 1 {name=l76 lab=vss}
 T {OFF request} 1200 -150 0 0 0.4 0.4 {}
-T {r_off_n falls on trig and cmp_off, holds while q_off is set, and is cleared by phi_s or rst. Minimum size, event-rate logic} 1200 -110 0 0 0.25 0.25 {}
+T {r_off_n = NAND(trig, cmp_off, phi_s_n, run), as for the ON request. Minimum size, event-rate logic} 1200 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Mr_offp0 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l77 lab=trig}
 C {lab_pin.sym} 1220 -30 0 1 {name=l78 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l79 lab=Mr_off_p}
+C {lab_pin.sym} 1220 30 0 1 {name=l79 lab=r_off_n}
 C {lab_pin.sym} 1220 0 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 140 0 0 {name=Mr_offp1 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 140 0 0 {name=l81 lab=cmp_off}
 C {lab_pin.sym} 1220 110 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 1220 170 0 1 {name=l83 lab=Mr_off_p}
+C {lab_pin.sym} 1220 170 0 1 {name=l83 lab=r_off_n}
 C {lab_pin.sym} 1220 140 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 280 0 0 {name=Mr_offp2 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 280 0 0 {name=l85 lab=q_off}
-C {lab_pin.sym} 1220 250 0 1 {name=l86 lab=Mr_off_p}
-C {lab_pin.sym} 1220 310 0 1 {name=l87 lab=r_off_n}
-C {lab_pin.sym} 1220 280 0 1 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 420 0 0 {name=Mr_offp3 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 420 0 0 {name=l89 lab=phi_s_n}
 C {lab_pin.sym} 1220 390 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 1220 450 0 1 {name=l91 lab=r_off_n}
 C {lab_pin.sym} 1220 420 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 560 0 0 {name=Mr_offp4 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 560 0 0 {name=l93 lab=rst_n}
+C {lab_pin.sym} 1180 560 0 0 {name=l93 lab=run}
 C {lab_pin.sym} 1220 530 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 1220 590 0 1 {name=l95 lab=r_off_n}
 C {lab_pin.sym} 1220 560 0 1 {name=l96 lab=vdd}
@@ -165,23 +150,18 @@ C {lab_pin.sym} 1180 840 0 0 {name=l101 lab=cmp_off}
 C {lab_pin.sym} 1220 810 0 1 {name=l102 lab=Mr_off_a}
 C {lab_pin.sym} 1220 870 0 1 {name=l103 lab=Mr_off_b}
 C {lab_pin.sym} 1220 840 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 980 0 0 {name=Mr_offn2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 980 0 0 {name=l105 lab=q_off}
-C {lab_pin.sym} 1220 950 0 1 {name=l106 lab=r_off_n}
-C {lab_pin.sym} 1220 1010 0 1 {name=l107 lab=Mr_off_b}
-C {lab_pin.sym} 1220 980 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1120 0 0 {name=Mr_offn3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1120 0 0 {name=l109 lab=phi_s_n}
 C {lab_pin.sym} 1220 1090 0 1 {name=l110 lab=Mr_off_b}
 C {lab_pin.sym} 1220 1150 0 1 {name=l111 lab=Mr_off_c}
 C {lab_pin.sym} 1220 1120 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1260 0 0 {name=Mr_offn4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1260 0 0 {name=l113 lab=rst_n}
+C {lab_pin.sym} 1180 1260 0 0 {name=l113 lab=run}
 C {lab_pin.sym} 1220 1230 0 1 {name=l114 lab=Mr_off_c}
 C {lab_pin.sym} 1220 1290 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 1260 0 1 {name=l116 lab=vss}
 T {mutual exclusion} 1600 -150 0 0 0.4 0.4 {}
-T {cross-coupled NORs: q_on and q_off can never both be high, because each one forces the other low. A solver jump cannot land in that state either, since it is no solution of the cell} 1600 -110 0 0 0.25 0.25 {}
+T {cross-coupled NORs: q_on and q_off can never both be high, because each one forces the other low. The pair is bistable only while both request gates are low, where it arbitrates; otherwise q_on and q_off follow their own request gate} 1600 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=Mm_onp0 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l117 lab=r_on_n}
 C {lab_pin.sym} 1620 -30 0 1 {name=l118 lab=vdd}
@@ -334,7 +314,7 @@ C {lab_pin.sym} 2820 530 0 1 {name=l230 lab=ack_late}
 C {lab_pin.sym} 2820 590 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 2820 560 0 1 {name=l232 lab=vss}
 T {dump phase} 3200 -150 0 0 0.4 0.4 {}
-T {phi_s rises with the acknowledge once phi_h and phi_l are low (break before make) and falls Delay2 after the acknowledge is released. rst holds it low} 3200 -110 0 0 0.25 0.25 {}
+T {phi_s rises with the acknowledge once phi_h and phi_l are low (break before make) and falls Delay2 after the acknowledge is released. clr holds it low until rst_dm falls} 3200 -110 0 0 0.25 0.25 {}
 T {the four-high pFET stack is drawn 0.6 um wide: at minimum width, with every input holding it off, its output was too weakly defined for the operating point to converge} 3200 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=Msp0 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 0 0 0 {name=l233 lab=ack_late}
@@ -352,7 +332,7 @@ C {lab_pin.sym} 3220 250 0 1 {name=l242 lab=Ms_p1}
 C {lab_pin.sym} 3220 310 0 1 {name=l243 lab=Ms_p2}
 C {lab_pin.sym} 3220 280 0 1 {name=l244 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 420 0 0 {name=Msp3 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3180 420 0 0 {name=l245 lab=rst}
+C {lab_pin.sym} 3180 420 0 0 {name=l245 lab=clr}
 C {lab_pin.sym} 3220 390 0 1 {name=l246 lab=Ms_p2}
 C {lab_pin.sym} 3220 450 0 1 {name=l247 lab=phi_s}
 C {lab_pin.sym} 3220 420 0 1 {name=l248 lab=vdd}
@@ -372,7 +352,7 @@ C {lab_pin.sym} 3220 810 0 1 {name=l258 lab=phi_s}
 C {lab_pin.sym} 3220 870 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 3220 840 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 980 0 0 {name=Msn3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 980 0 0 {name=l261 lab=rst}
+C {lab_pin.sym} 3180 980 0 0 {name=l261 lab=clr}
 C {lab_pin.sym} 3220 950 0 1 {name=l262 lab=phi_s}
 C {lab_pin.sym} 3220 1010 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 3220 980 0 1 {name=l264 lab=vss}
@@ -424,7 +404,7 @@ C {lab_pin.sym} 4420 810 0 1 {name=l434 lab=rst_pga}
 C {lab_pin.sym} 4420 870 0 1 {name=l435 lab=vss}
 C {lab_pin.sym} 4420 840 0 1 {name=l436 lab=vss}
 T {modulator reset release} 4800 -150 0 0 0.4 0.4 {}
-T {same starving bias as Delay2 into about 100 fF: rst_dm is released about 10 us after rst_pga, once the CC-PGA output has settled} 4800 -110 0 0 0.25 0.25 {}
+T {0.3/4 um starving device on the Delay2 bias, about 5 nA, into about 100 fF: rst_dm is released about 30 us after rst_pga. The CC-PGA output is within 2.5 mV of its final value 1 to 7 us after its release, and a switch step left by mismatch (10 mV) takes about 25 us more at 70 C} 4800 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 0 0 0 {name=Md4p l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 0 0 0 {name=l437 lab=rst_pga_n}
 C {lab_pin.sym} 4820 -30 0 1 {name=l438 lab=vdd}
@@ -435,7 +415,7 @@ C {lab_pin.sym} 4780 140 0 0 {name=l441 lab=rst_pga_n}
 C {lab_pin.sym} 4820 110 0 1 {name=l442 lab=d4_n}
 C {lab_pin.sym} 4820 170 0 1 {name=l443 lab=Md4_s}
 C {lab_pin.sym} 4820 140 0 1 {name=l444 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 280 0 0 {name=Md4b l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 280 0 0 {name=Md4b l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 280 0 0 {name=l445 lab=vb_d2}
 C {lab_pin.sym} 4820 250 0 1 {name=l446 lab=Md4_s}
 C {lab_pin.sym} 4820 310 0 1 {name=l447 lab=vss}
@@ -514,3 +494,51 @@ C {lab_pin.sym} 5840 370 0 1 {name=l522 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5960 340 0 0 {name=Cw_rst_dm_n model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5960 310 0 1 {name=l523 lab=rst_dm_n}
 C {lab_pin.sym} 5960 370 0 1 {name=l524 lab=vss}
+T {run = NOR(rst, rst_dm): high once the stretched modulator reset has ended; clr is its complement} 0 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mrunp0 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l601 lab=rst}
+C {lab_pin.sym} 20 270 0 1 {name=l602 lab=vdd}
+C {lab_pin.sym} 20 330 0 1 {name=l603 lab=Mrun_p}
+C {lab_pin.sym} 20 300 0 1 {name=l604 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=Mrunp1 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 440 0 0 {name=l605 lab=rst_dm}
+C {lab_pin.sym} 20 410 0 1 {name=l606 lab=Mrun_p}
+C {lab_pin.sym} 20 470 0 1 {name=l607 lab=run}
+C {lab_pin.sym} 20 440 0 1 {name=l608 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=Mrunn0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 580 0 0 {name=l609 lab=rst}
+C {lab_pin.sym} 20 550 0 1 {name=l610 lab=run}
+C {lab_pin.sym} 20 610 0 1 {name=l611 lab=vss}
+C {lab_pin.sym} 20 580 0 1 {name=l612 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=Mrunn1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 720 0 0 {name=l613 lab=rst_dm}
+C {lab_pin.sym} 20 690 0 1 {name=l614 lab=run}
+C {lab_pin.sym} 20 750 0 1 {name=l615 lab=vss}
+C {lab_pin.sym} 20 720 0 1 {name=l616 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=Mi_clrp l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 860 0 0 {name=l617 lab=run}
+C {lab_pin.sym} 20 830 0 1 {name=l618 lab=vdd}
+C {lab_pin.sym} 20 890 0 1 {name=l619 lab=clr}
+C {lab_pin.sym} 20 860 0 1 {name=l620 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=Mi_clrn l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=l621 lab=run}
+C {lab_pin.sym} 20 970 0 1 {name=l622 lab=clr}
+C {lab_pin.sym} 20 1030 0 1 {name=l623 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l624 lab=vss}
+T {d1_n held high and trig low until run rises} 400 920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 980 0 0 {name=Md1pr l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 980 0 0 {name=l625 lab=run}
+C {lab_pin.sym} 420 950 0 1 {name=l626 lab=vdd}
+C {lab_pin.sym} 420 1010 0 1 {name=l627 lab=d1_n}
+C {lab_pin.sym} 420 980 0 1 {name=l628 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1120 0 0 {name=Md1nr l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1120 0 0 {name=l629 lab=run}
+C {lab_pin.sym} 420 1090 0 1 {name=l630 lab=Md1_s}
+C {lab_pin.sym} 420 1150 0 1 {name=l631 lab=Md1_r}
+C {lab_pin.sym} 420 1120 0 1 {name=l632 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 480 0 0 {name=Cw_run model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5600 450 0 1 {name=l633 lab=run}
+C {lab_pin.sym} 5600 510 0 1 {name=l634 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5720 480 0 0 {name=Cw_clr model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5720 450 0 1 {name=l635 lab=clr}
+C {lab_pin.sym} 5720 510 0 1 {name=l636 lab=vss}

@@ -23,10 +23,9 @@ Fix: Cc from 6.5 x 6.5 um to 8 x 8 um (about 63 fF to 96 fF). The reset
 settles in 30 to 38 us at the four corners, the margin is 1.81 (ff_hot) to
 2.76 (ss_cold), and the loop margin rises to 66 deg at worst.
 
-Still open: the output step when the reset switch opens went from -15 to
-+34 mV (3.8 mV at tt) on the schematic with its wire loads to 38 to 111 mV
-(66 mV at tt) on the extracted CC-PGA. Part of it comes from the junction
-areas that extraction gives the switch and its dummy, and from 0.07 fF of
-wiring between rst_b and vx, which the 4 fF feedback capacitor turns into
-tens of millivolts. The switch length, trimmed on the schematic, must be
-trimmed again on the extracted netlist.
+Later: the output step when the reset switch opens had gone from -15 to
++34 mV on the schematic to 38 to 111 mV on the extracted CC-PGA, from the
+junction areas that extraction gives the switch and its dummy and from the
+rst_sw and rst_b wiring next to vx and vpga. The switch and dummy were
+trimmed again on the extracted netlist and the wiring moved (design failure
+note "False OFF event after a reset").
