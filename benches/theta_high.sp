@@ -3,9 +3,7 @@ Kasdel contrast threshold, high range (36 dB), 100 pA background
 .include benches/parts/rig.inc
 
 * Half of the mismatch samples find no operating point from a cold start, so
-* the solver starts from the typical one. make nodeset wrote this file before
-* the CC-PGA was drawn; written again from the drawn channel it made the run
-* stop at tt, so it stays as it is.
+* the solver starts from the typical one (make nodeset writes it).
 .include benches/parts/theta_high_nodeset.inc
 
 * about 12 intervals of 1 % each way in 1 ms ramps
