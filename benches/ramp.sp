@@ -35,9 +35,10 @@ save v(req_on_n) v(req_off_n)
 * The kit's transistor model has no Newton limiting, so a trip or a delay end
 * that falls inside a long step can send the iteration astray for good. A
 * maximum step of 200 ns keeps most of them inside a short step; this bench,
-* with an event every 20 us in its linear ramp, stopped at tt with 200 ns
-* and runs with 150 ns.
-tran 100n $&t_stop 0 150n
+* with an event every 20 us in its linear ramp, stopped at tt with 200 ns,
+* and with 150 ns and 175 ns once the deltas were repaired, and runs with
+* 125 ns.
+tran 100n $&t_stop 0 125n
 wrdata events.dat v(req_on_n) v(req_off_n)
 
 echo "threshold $&threshold" > measure.txt

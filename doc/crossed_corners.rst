@@ -48,12 +48,10 @@ so it runs in CI already.
 Results
 -------
 
-From one ``make crossed`` of this tree on 2026-12-20, with the CC-PGA
-extracted from its layout (Cc at 8 x 8 um) and the other leaf cells as
-schematic netlists (166 s for the benches). ``loop_pga`` comes from a rerun
-of its bench alone after its output guess was made to follow the hold's
-offset (``signoff sim corners/crossed.toml loop_pga``), because the first
-run found no operating point at +0.9 V at sf.
+From one ``make crossed`` of this tree on 2026-12-21, after the repairs of
+the third review (request gates, dump switch, CC-PGA reset trim), with the
+CC-PGA extracted from its layout and the other leaf cells as schematic
+netlists (524 s for the benches). ``modulator_step`` now runs in the loop.
 
 .. list-table::
    :header-rows: 1
@@ -68,42 +66,38 @@ run found no operating point at +0.9 V at sf.
      - ff_cold_high
    * - loop_pga
      - at least 45 deg
-     - 65.7 to 69.7 deg
+     - 65.8 to 69.8 deg
      - ff_hot_low
    * - loop_modulator
      - at least 45 deg
-     - 79.5 to 82.5 deg
+     - 78.7 to 80.8 deg
      - ff_cold_high
    * - comparator_release
      - at most 0.33 us
-     - 0.223 to 0.254 us
-     - ff_hot_low
+     - 0.261 to 0.305 us at six corners; no figure at ff_cold_high
+     - tt_wcs; ff_cold_high, no figure
    * - modulator_residue
      - at most 1 %
-     - 0.13 to 0.37 %
-     - ff_hot_low
+     - 0.077 to 0.136 % at six corners; no figure at ff_cold_high
+     - ss_cold_bcs; ff_cold_high, no figure
    * - pga_reset_margin
      - at least 1.3
-     - 1.45 to 2.82
+     - 1.69 to 3.16
      - ff_hot_low
    * - function_crossed, function_overlaps
      - at least 2 events, 0 overlaps
-     - 3 to 4 events and 0 at six corners; no figure at sf
-     - sf, no figure
+     - 4 to 5 events and 0 at six corners; no figure at ff_cold_high
+     - ff_cold_high, no figure
 
-The first run, on the schematic netlists with estimated wire loads, missed
-the reset margin at ff_hot_low: the CC-PGA took 55.0 us to settle there and
-the handshake's starved delay stretched the reset to only 57.7 us (1.05).
-With the drawn CC-PGA and its larger Cc the same stretch covers 39.7 us of
-settling (1.45), so the case passes without a longer stretch. It stays the
-tightest crossing, because the stretch runs fastest with fast transistors
-and heat while the reset switch has the least gate drive at 3.0 V.
+The reset margin at ff_hot_low, the tightest crossing, rose from 1.45 to
+1.69, because the retrimmed reset switch leaves the CC-PGA a smaller step
+to settle from.
 
 Failures
 --------
 
-``function`` at sf stopped with "timestep too small" at 74 us, before its
-light step, which we take for the Newton failure of the design failure note
-"Event transients stop with timestep too small". On the schematic netlists
-the same bench had finished at sf and stopped at tt_wcs instead. It stands
-in the pending list with the other runs that stop.
+At ff_cold_high both ``function`` (0.16 ms, before its light step) and
+``modulator_step`` (0.21 ms) stopped with "timestep too small", which we
+take for the Newton failure of the design failure note "Event transients
+stop with timestep too small". ``function`` at sf, which stopped in the run
+before the repairs, now finishes. Both cases stand in the pending list.

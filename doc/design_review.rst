@@ -218,3 +218,85 @@ schematic netlists, unless the row names another run.
      - As in 17.
      - the CPU table ("CPU time of the CI run")
      - ``ramp`` takes 361 to 429 s, over the budget (listed)
+   * - 26
+     - The dump leaves charge on the virtual ground. Each ON dump moved vdm
+       by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump
+       switch put most of its channel charge on vg and the half-size dummy
+       took back only half, so theta OFF read 1.25 times theta ON.
+     - serious
+     - Complementary dump switch with its own gate drivers, no dummies
+       (design failure note "Dump switch leaves charge on the virtual
+       ground"); ``modulator_step`` measures in the loop.
+     - own rows ``theta_high_symmetry`` and ``modulator_dump_step``
+     - theta OFF over theta ON @SYMMETRY@, met; the step of vdm when phi_s
+       opens @DUMPSTEP@ against +-5 mV, missed at three corners (listed)
+   * - 27
+     - One OFF event at constant light after every bench reset at 100 pA in
+       the high range, because the modulator reset was released while the
+       CC-PGA still settled from its 66 mV reset step.
+     - serious
+     - CC-PGA reset switch and dummy trimmed on the extracted layout; the
+       modulator reset released 31 to 39 us after the CC-PGA's (design
+       failure note "False OFF event after a reset").
+     - own rows ``theta_high_quiet``, ``theta_high_quiet_drift``,
+       ``modulator_reset_delay`` and their sample rows
+     - @QUIET@
+   * - 28
+     - A request latch set with nothing driving it in 4 of the 30 mismatch
+       samples, because each idle latch had two stable states.
+     - serious
+     - Request gates without a hold path, cleared until ``rst_dm`` falls
+       (design failure note "Request latches with two idle states").
+     - own rows ``theta_high_wrong_on_samples``,
+       ``theta_high_wrong_off_samples`` and ``theta_high_overlaps_samples``
+     - @WRONG@
+   * - 29
+     - The spread rows had no figure from the sign-off, because 6 of the 30
+       samples stopped with "timestep too small".
+     - serious
+     - Every attempt recorded in the design failure note "Event transients
+       stop with timestep too small".
+     - ``spread_high_on``, ``spread_high_off``
+     - @SPREAD@
+   * - 30
+     - The modulator amplifier's offset (vg 10.5 mV below vref) used most of
+       the symmetry window.
+     - serious
+     - Pair and mirror of equal units; offset and dump step budgeted
+       together.
+     - own rows ``modulator_dump_offset`` and ``theta_high_symmetry``
+     - vg - vref at the dump @OFFSET@, met; sigma about 3.7 mV estimated
+       from the kit's mismatch figures against the plan's 2 mV (listed);
+       theta OFF over theta ON @SAMPLESYM@ in the samples that finish
+   * - 31
+     - A quiet-window count could pass with the fault still there, because
+       the ramp started 50 to 85 us after the modulator reset.
+     - serious
+     - The ramp starts 300 us into the run, over 100 us after ``rst_dm``
+       falls in every corner and sample, and vdm's drift is printed.
+     - own rows ``theta_high_quiet_window`` and
+       ``theta_high_quiet_drift`` and their sample rows
+     - @WINDOW@
+   * - 32
+     - A reset inside a handshake could send an event with nothing
+       subtracted, because the latches were cleared only while ``rst`` was
+       high.
+     - minor
+     - Latches, Delay1 and phi_s cleared until ``rst_dm`` falls.
+     - ``startup_quiet_after_reset`` now counts from the reset itself
+     - @STARTUP@
+   * - 33
+     - One Delay1 gates both latches, so the other polarity's latch had two
+       states during every event.
+     - minor
+     - As in 28: no hold path, so no latch state depends on the trigger.
+     - as in 28
+     - as in 28
+   * - 34
+     - Crst's switched plate carries about 2 fF of parasitic, so the mean
+       delta stayed 21 to 26 % above vtheta.
+     - minor
+     - Crst of 2.2 x 2.2 um, so Crst and its plate's parasitic move vdm by
+       vtheta.
+     - own rows ``modulator_delta_on`` and ``modulator_delta_off``
+     - @DELTA@

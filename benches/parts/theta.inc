@@ -3,9 +3,9 @@
 * ln(photocurrent).  The deck sets gain_level, span and t_ramp.
 
 .param i_center = 100p
-* the ramp starts over 100 us after the modulator reset is released (about
-* 120 us into the run)
-.param t_start = 240u
+* The ramp starts over 100 us after the modulator reset is released, which
+* mismatch in the starved delays puts 75 to 170 us into the run.
+.param t_start = 300u
 .param rate = {span / t_ramp}
 .param t_peak = {t_start + t_ramp}
 .param t_stop = {t_start + 2 * t_ramp}

@@ -106,3 +106,30 @@ The event benches now run with the 200 ns step (175 ns in ``startup``,
 with this reason. A transistor model with Newton
 limiting, or a simulator that restarts a rejected step from the last
 accepted solution, would let the benches go back to long steps.
+
+After the repairs of the third review (request gates with one idle state,
+complementary dump switch, CC-PGA reset trim), the mismatch samples were
+run again at tt, and each attempt is recorded here.
+
+1. The request gates without a hold path, with everything else as before
+   (``signoff sim theta_high`` at tt with its 30 samples): 27 of 30
+   finished, and samples 6, 8 and 26 stopped between 0.46 and 0.77 ms.
+   A rerun of sample 6 to 464.7 us with the handshake and comparator nodes
+   saved showed every node idle and vdm 5 mV above vrefh, so the stop came
+   as the ON comparator tripped, not at a latch.
+2. About 1 fF of estimated wiring on each inner net of the comparator
+   (tail, mirror, stage1, stage2), which the cell had lacked: the three
+   samples that had stopped ran to the end, by hand from their own run
+   folders with the same seeds.
+3. Both together with the repaired modulator and CC-PGA (the whole
+   ``signoff run`` of 2026-12-21 before the CI run): 25 of 30 finished, and
+   samples 4, 16, 18, 20 and 26 stopped between 0.50 and 1.09 ms, two of
+   them reported at the photodiode junction. In the same run ``ramp``
+   stopped at tt (1.39 ms) with its 150 ns step, and a trial with 175 ns
+   stopped there too (1.26 ms). With 125 ns it finished at all four
+   corners, so it runs with 125 ns.
+
+The deltas are now equal, so every event bench sends 20 to 40 % more
+events than before, and the contrast-threshold ramps were shortened from
+1 ms to 0.8 ms to hold the CPU time. The spread rows stay pending with the
+figures of the samples that finish.
