@@ -396,24 +396,5 @@ proc dump_fit::run {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: dump_fit.tcl ?FOLDER?   (default: \$SIGNOFF_DIR)"
-        exit 2
-    }
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "dump_fit.tcl: no folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {dump_fit::run $folder} figures]} {
-        puts stderr "dump_fit.tcl: $figures"
-        exit 1
-    }
-    foreach figure $figures {
-        lassign $figure name value
-        puts [format "%s = %.6g" $name $value]
-    }
+    files::post_main [info script] $argv dump_fit::run
 }

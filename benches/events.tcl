@@ -237,24 +237,5 @@ proc events::run {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: events.tcl ?FOLDER?   (default: \$SIGNOFF_DIR)"
-        exit 2
-    }
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "events.tcl: no folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {events::run $folder} figures]} {
-        puts stderr "events.tcl: $figures"
-        exit 1
-    }
-    foreach figure $figures {
-        lassign $figure name value
-        puts [format "%s = %.6g" $name $value]
-    }
+    files::post_main [info script] $argv events::run
 }

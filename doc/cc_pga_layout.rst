@@ -136,5 +136,23 @@ from 36.1 dB to about 35.7 dB.
 
 n1 carries 16 fF and vpga 49 fF. The loop margin is most sensitive to n1,
 whose track runs the length of the channel from M2U to the second stage.
-rst_b couples 0.07 fF onto vx, which adds to the dummy's charge at reset
-release.
+rst_b coupled 0.07 fF onto vx in this layout, which added to the dummy's
+charge at reset release.
+
+Reset switch
+------------
+
+On the extracted netlist the output stepped by 38 to 111 mV when the reset
+switch opened, so the switch and its dummy were trimmed again there (design
+failure note "False OFF event after a reset"). MRST is now 0.3/0.93 um and
+MDUM 0.3/0.6 um. The switch lengths must be a multiple of 0.01 um, because
+a 0.925 um gate left the 5 nm grid and failed DRC. MRST now sits next to the
+vx trunk with MDUM beyond it, which brings rst_b's coupling onto vx down to
+0.04 fF (rst_sw's is 0.07 fF). The rst_sw track moved to the bottom of the
+channel, away from vpga (1.05 fF instead of 2.45 fF), the prm track moved
+beyond vdd, away from rst_b, and MGRP now sits between MGOP and MIRDP. The
+step is now -6.0 to +0.5 mV at the four corners (``pga_reset``). The
+dummy's vx straps now cross the switch, so the wiring between vpga and vx
+grew from 0.52 to 0.72 fF, which lowers the high-range gain by about 0.2 dB.
+The loop figures above come from the layout before this change, and the
+CC-PGA configuration of the CI run gives the current ones.

@@ -4,9 +4,9 @@ Design review
 The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
-it. "Result" gives the figures of the whole ``signoff run`` of this tree on
-2026-12-20, with the CC-PGA extracted from its layout and the other cells as
-schematic netlists, unless the row names another run.
+it. "Result" gives the figures of the whole ``signoff run`` in the CI run
+of this tree on 2026-12-21, with the CC-PGA extracted from its layout and
+the other cells as schematic netlists, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ schematic netlists, unless the row names another run.
      - fatal
      - Reset switch across the CC-PGA feedback, closed while ``rst`` is high.
      - ``startup`` at every corner, wide and high range
-     - 3 to 4 events for the +0.4 step after the supply ramp, every corner, met
+     - 4 to 6 events for the +0.4 step after the supply ramp, every corner, met
    * - 2
      - An exponential pseudo-resistor leaks about 5 pA with the 0.55 to 0.8 V
        that the 1 to 10 nA ramp leaves across it, so a third of the ON events
@@ -34,7 +34,7 @@ schematic netlists, unless the row names another run.
      - Saturating pair of diode-connected pFETs with bulk at vdd.
      - ``ramp`` at every corner; ``loop_pga`` prints the current at +-0.9 V
      - pair current 0.0013 pA at tt and 0.0015 pA at ff_hot (limit 0.3 pA);
-       ``ramp`` 0.9 to 2.5 % and no OFF event, met
+       ``ramp`` 1.9 to 3.8 % and no OFF event, met
    * - 3
      - At 100 pA the photoreceptor loop has about 15 degrees of margin with the
        bench photodiode.
@@ -49,8 +49,8 @@ schematic netlists, unless the row names another run.
      - Ramps of 1 ms, under 1 % of the shortest high-pass time constant (CC-PGA
        corner 0.04 to 0.09 Hz); the CC-PGA excursion is printed.
      - ``theta_high``, ``theta_wide`` print ``pga_excursion_mv``
-     - theta_high 0.87 to 1.44 %, theta_wide 6.73 to 11.4 %, all met; CC-PGA
-       excursion 262 to 343 mV in the high range
+     - theta_high 0.85 to 1.11 %, theta_wide 6.24 to 8.50 %, all met; CC-PGA
+       excursion 235 to 299 mV in the high range
    * - 5
      - The CPU budget does not close with a free-running bench clock.
      - serious
@@ -65,7 +65,8 @@ schematic netlists, unless the row names another run.
      - Residue budget of 1 % of delta at the end of the shortest phi_s; benches
        clock the periphery at 50 MHz.
      - ``modulator_step`` prints ``crst_residue_pct``; theta benches at ss_hot
-     - 0.25 % at tt, 0.63 % at ss_hot, the worst corner (own row ``modulator_residue``): met
+     - 0.057 to 0.118 % in the loop, ff_hot the worst corner (own row
+       ``modulator_residue``): met
    * - 7
      - Counting ramp events "until settled" catches the OFF events of the
        CC-PGA relaxing tens of milliseconds later.
@@ -84,13 +85,13 @@ schematic netlists, unless the row names another run.
      - minor
      - Gain changes only under reset.
      - ``startup`` case with a gain change under reset
-     - no event at constant light after the gain change, 2 to 3 events for the high-range step after it, every corner, met
+     - no event from the reset with the gain change to the next step, 2 to 4 events for the high-range step after it, every corner, met
    * - 10
      - A reset inside a handshake dumps a delta that no event reports.
      - minor
      - ``rst`` holds phi_h, phi_l and phi_s low; the next event recharges Crst.
      - ``startup`` case with a reset inside a handshake
-     - 3 events for the step after a reset that lands in a handshake (phi_s high, ack_n low), every corner, met
+     - 2 to 3 events for the step after a reset that lands in a handshake (phi_s high, ack_n low), every corner, met
    * - 11
      - A decade light step in the wide range asks the modulator for ten times
        its swing; while its output sits at a rail, each Crst dump carries more
@@ -101,15 +102,16 @@ schematic netlists, unless the row names another run.
        attempts (design failure note "Decade light step loses events") got
        the ON count to -20.5 % at best.
      - own rows ``step_decade_up`` and ``step_decade_down``
-     - -20 to -29 % and -15 to -19 % against 10 %: missed, listed
+     - -28.6 to -32.1 % and -21.8 to -28.8 % against 10 %: missed, listed
+       (more events lost now that the deltas are equal)
    * - 12
      - A channel reset leaves the modulator output at a rail and charge on its
        virtual ground that nothing clears, so a burst of false OFF events
        follows under constant light.
      - serious
      - Reset switch across the modulator's Cfb and a switch that ties the Crst
-       plate to vref, both on ``rst_dm``, released about 10 us after the
-       CC-PGA reset.
+       plate to vref, both on ``rst_dm``, released 31 to 39 us after the
+       CC-PGA reset (see 27).
      - own rows ``startup_quiet_after_gain`` and ``startup_quiet_after_reset``
      - no event at constant light after either reset, every corner, met
    * - 13
@@ -119,8 +121,8 @@ schematic netlists, unless the row names another run.
        the width of ``rst``.
      - ``startup`` runs its later resets at 100 ns; own row
        ``pga_reset_margin``
-     - stretch 1.81 to 2.76 times the settling (see 21); ``startup`` after
-       the 100 ns resets: 2 to 3 events for the high-range step, met
+     - stretch 2.06 to 3.02 times the settling (see 21); ``startup`` after
+       the 100 ns resets: 2 to 4 events for the high-range step, met
    * - 14
      - The bench photodiode (dantenna) leaked 23 to 162 pA through its
        breakdown fit, against the 100 pA background, which cut the contrast
@@ -145,9 +147,9 @@ schematic netlists, unless the row names another run.
      - Clamped first stage and a pull-up that runs only while tripped; Delay2
        at least three releases.
      - own row ``comparator_release``; own rows ``theta_*_wrong_*``
-     - release 0.23 to 0.27 us against Delay2 of 0.99 to 1.18 us (Delay2 from
-       a rerun of the ``function`` deck at each corner with the phases
-       saved), met; no event of the wrong polarity in any theta ramp at any
+     - release 0.28 to 0.32 us in the loop against Delay2 of 0.99 to 1.18 us
+       (Delay2 from a rerun of the ``function`` deck at each corner with
+       the phases saved, 2026-12-20), met; no event of the wrong polarity in any theta ramp at any
        corner
    * - 17
      - The bench reset ran the clock for 256 cycles, and each event cost about
@@ -157,9 +159,9 @@ schematic netlists, unless the row names another run.
        period; smaller handshake (82 transistors instead of 116).
      - the CPU table ("CPU time of the CI run")
      - the reset now costs almost nothing and an event about 400 points, but
-       the event benches need a 200 ns maximum step (150 ns in ``ramp``)
-       against Newton divergence (175 ns in ``startup``), so a run takes 2.7
-       to 7.2 minutes (listed as ``cpu_budget``)
+       the event benches need a 200 ns maximum step (125 ns in ``ramp``)
+       against Newton divergence (175 ns in ``startup``), so a run takes 1.1
+       to 10.6 minutes (listed as ``cpu_budget``)
    * - 18
      - ``loop_pga`` at ss_hot found no true operating point.
      - serious
@@ -167,7 +169,7 @@ schematic netlists, unless the row names another run.
        Newton. The bench now measures the cell's own pseudo-resistor through
        its DC hold and checks each operating point.
      - ``loop_pga`` prints ``supply_na`` and ``opamp_gain_db`` at every corner
-     - 61.5 to 62.4 nA and 111.7 to 112.0 dB; margin 66.0 degrees at worst,
+     - 61.5 to 62.4 nA and 111.7 to 112.0 dB; margin 66.1 degrees at worst,
        extracted
    * - 19
      - ``pga_reset`` and ``modulator_step`` ran in no row.
@@ -192,7 +194,7 @@ schematic netlists, unless the row names another run.
        extracted CC-PGA the reset loop rang, so Cc was enlarged as well
        (design failure note "CC-PGA rings in reset after extraction").
      - own row ``pga_reset_margin``; ``make crossed`` at 3.0 V and 70 C
-     - 1.81 (ff_hot) to 2.76 (ss_cold), met; 1.45 at the fast, hot and 3.0 V
+     - 2.06 (ff_hot) to 3.02 (ss_cold), met; 1.69 at the fast, hot and 3.0 V
        crossing
    * - 22
      - Acknowledging two requests stops the hang but not a double dump.
@@ -217,7 +219,7 @@ schematic netlists, unless the row names another run.
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 361 to 429 s, over the budget (listed)
+     - ``ramp`` takes 505 to 637 s, over the budget (listed)
    * - 26
      - The dump leaves charge on the virtual ground. Each ON dump moved vdm
        by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump
@@ -228,8 +230,9 @@ schematic netlists, unless the row names another run.
        (design failure note "Dump switch leaves charge on the virtual
        ground"); ``modulator_step`` measures in the loop.
      - own rows ``theta_high_symmetry`` and ``modulator_dump_step``
-     - theta OFF over theta ON @SYMMETRY@, met; the step of vdm when phi_s
-       opens @DUMPSTEP@ against +-5 mV, missed at three corners (listed)
+     - theta OFF over theta ON 0.995 to 1.015 at the four corners
+       (1.25 before), met; the step of vdm when phi_s
+       opens -6.2 to +13.0 mV (-3.7 mV at tt) against +-5 mV, missed at three corners (listed)
    * - 27
      - One OFF event at constant light after every bench reset at 100 pA in
        the high range, because the modulator reset was released while the
@@ -240,7 +243,11 @@ schematic netlists, unless the row names another run.
        failure note "False OFF event after a reset").
      - own rows ``theta_high_quiet``, ``theta_high_quiet_drift``,
        ``modulator_reset_delay`` and their sample rows
-     - @QUIET@
+     - no event before the ramp and vdm's drift 2.5 to 3.4 mV at every
+       corner, met; CC-PGA reset step -6.0 to +0.5 mV; modulator reset
+       released 6.3 to 55 times the CC-PGA's settling after it, met; in
+       the 28 samples that finish no event and 0.4 to 17.1 mV (2 stop,
+       listed)
    * - 28
      - A request latch set with nothing driving it in 4 of the 30 mismatch
        samples, because each idle latch had two stable states.
@@ -249,7 +256,8 @@ schematic netlists, unless the row names another run.
        (design failure note "Request latches with two idle states").
      - own rows ``theta_high_wrong_on_samples``,
        ``theta_high_wrong_off_samples`` and ``theta_high_overlaps_samples``
-     - @WRONG@
+     - 0 wrong-polarity events and 0 overlaps in each of the 28 samples
+       that finish; 2 samples stop and give no figure (listed)
    * - 29
      - The spread rows had no figure from the sign-off, because 6 of the 30
        samples stopped with "timestep too small".
@@ -257,7 +265,9 @@ schematic netlists, unless the row names another run.
      - Every attempt recorded in the design failure note "Event transients
        stop with timestep too small".
      - ``spread_high_on``, ``spread_high_off``
-     - @SPREAD@
+     - 28 of 30 samples finish, sigma/mean 0.016 (ON) and 0.018 (OFF)
+       over them, computed outside signoff; 2 stop (listed after four
+       recorded attempts)
    * - 30
      - The modulator amplifier's offset (vg 10.5 mV below vref) used most of
        the symmetry window.
@@ -265,9 +275,9 @@ schematic netlists, unless the row names another run.
      - Pair and mirror of equal units; offset and dump step budgeted
        together.
      - own rows ``modulator_dump_offset`` and ``theta_high_symmetry``
-     - vg - vref at the dump @OFFSET@, met; sigma about 3.7 mV estimated
+     - vg - vref at the dump -2.2 to -3.0 mV at the four corners, met; sigma about 3.7 mV estimated
        from the kit's mismatch figures against the plan's 2 mV (listed);
-       theta OFF over theta ON @SAMPLESYM@ in the samples that finish
+       theta OFF over theta ON 0.947 to 1.060 in the samples that finish
    * - 31
      - A quiet-window count could pass with the fault still there, because
        the ramp started 50 to 85 us after the modulator reset.
@@ -276,7 +286,8 @@ schematic netlists, unless the row names another run.
        falls in every corner and sample, and vdm's drift is printed.
      - own rows ``theta_high_quiet_window`` and
        ``theta_high_quiet_drift`` and their sample rows
-     - @WINDOW@
+     - 182 to 201 us at the corners and 129 to 225 us in the samples
+       that finish, met; drift as in 27
    * - 32
      - A reset inside a handshake could send an event with nothing
        subtracted, because the latches were cleared only while ``rst`` was
@@ -284,7 +295,8 @@ schematic netlists, unless the row names another run.
      - minor
      - Latches, Delay1 and phi_s cleared until ``rst_dm`` falls.
      - ``startup_quiet_after_reset`` now counts from the reset itself
-     - @STARTUP@
+     - no event from either 100 ns reset to the next light step at any
+       corner, met
    * - 33
      - One Delay1 gates both latches, so the other polarity's latch had two
        states during every event.
@@ -299,4 +311,5 @@ schematic netlists, unless the row names another run.
      - Crst of 2.2 x 2.2 um, so Crst and its plate's parasitic move vdm by
        vtheta.
      - own rows ``modulator_delta_on`` and ``modulator_delta_off``
-     - @DELTA@
+     - 319 mV ON and 317 mV OFF in the loop at tt (394 mV before), met;
+       313 to 324 mV over the corners

@@ -29,17 +29,17 @@ and its plate's parasitic move vdm by vtheta. ``modulator_step`` now runs
 the follower, the CC-PGA, the modulator, both comparators, the handshake
 and the periphery, and takes every figure from line fits around each dump.
 
-Result (``signoff sim`` of ``modulator_step`` at each corner, extracted
-CC-PGA, other cells schematic): deltas 313 to 324 mV ON and 315 to 320 mV
-OFF, vg - vref at the dump -1.6 to -3.0 mV, and theta OFF over theta ON
-1.00 at tt and 0.99 at ss_hot in ``theta_high``.
+Result (``modulator_step`` and ``theta_high`` in the CI run of 2026-12-21,
+extracted CC-PGA, other cells schematic): deltas 313 to 324 mV ON and 315
+to 319 mV OFF over the corners (319 and 317 mV at tt), vg - vref at the
+dump -2.2 to -3.0 mV, and theta OFF over theta ON 0.995 to 1.015.
 
 Still missed: the step of vdm when phi_s opens, -6.2 to +13.0 mV against
-+-5 mV at ss_cold, ss_hot and ff_hot. The part common to both polarities,
-which is the switch's own charge, is within +-5 mV. The rest has opposite
-signs for ON and OFF, and it comes from the loop, because the dump's kick
-reaches vpga through Cin and the CC-PGA relaxes over several microseconds
-after phi_s opens. The attempts are recorded below.
++-5 mV at ss_cold, ss_hot and ff_hot (-3.7 mV at tt). The mean of the ON
+and OFF steps, which is the switch's own charge, is -5.4 to +5.3 mV. The
+rest has opposite signs for ON and OFF, and it comes from the loop, because
+the dump's kick reaches vpga through Cin and the CC-PGA relaxes over
+several microseconds after phi_s opens. The attempts are recorded below.
 
 1. nFET S0 with a half-size dummy (as first built): +42 mV after either
    dump at tt (review run).

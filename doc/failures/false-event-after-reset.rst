@@ -21,5 +21,9 @@ final value 0.6 to 5.8 us after the release. The handshake now releases the
 modulator reset 31 to 39 us after the CC-PGA's (a 0.3/4 um starving device
 for that delay), 6 to 55 times that settling, so a switch step of 10 mV
 left by mismatch still settles in time at 70 C. The theta benches start
-their ramp 240 us into the run, over 100 us after the modulator reset is
-released, and count the events and vdm's drift in between.
+their ramp 300 us into the run, over 100 us after the modulator reset is
+released even where mismatch slows the starved delays, and count the
+events and vdm's drift in between. The figures here come from
+``pga_reset`` in the CI run of 2026-12-21, extracted CC-PGA and schematic
+handshake; in the same run ``theta_high`` sent no event before its ramp at
+any corner or in any of the 28 samples that finished.

@@ -12,3 +12,6 @@ now +1.7 mV at tt.
 
 A dummy of the full switch size had earlier overcompensated, to -70 to
 -140 mV, before it was halved.
+
+On the extracted layout the switch was trimmed again, to 0.93 um with a
+0.6 um dummy (design failure note "False OFF event after a reset").

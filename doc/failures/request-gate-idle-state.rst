@@ -33,3 +33,11 @@ against 4 of 30 before (``signoff sim`` at tt with its 30 samples, before the
 modulator and CC-PGA repairs). A request was never released before its
 acknowledge in that run at tt (22 requests, checked on the saved request
 and acknowledge waveforms).
+
+In the CI run of 2026-12-21, with the other repairs in, the 28 samples
+that finished and the four corners again sent no event of the wrong
+polarity and no overlapping requests. At the slowest and fastest corners
+no request was released before its acknowledge (17 requests at ss_cold,
+23 at ss_hot and 23 at ff_hot), checked on the request and acknowledge waveforms that
+``theta_high`` writes (``handshake.dat``) with a short script that is not
+part of the project.

@@ -129,7 +129,11 @@ run again at tt, and each attempt is recorded here.
    stopped there too (1.26 ms). With 125 ns it finished at all four
    corners, so it runs with 125 ns.
 
-The deltas are now equal, so every event bench sends 20 to 40 % more
-events than before, and the contrast-threshold ramps were shortened from
-1 ms to 0.8 ms to hold the CPU time. The spread rows stay pending with the
-figures of the samples that finish.
+4. The contrast-threshold ramps shortened from 1 ms to 0.8 ms and started
+   at 300 us instead of 240 us (the quiet window, and CPU time, since the
+   equal deltas put 20 to 40 % more events into every event bench): in the
+   CI run of 2026-12-21, 28 of 30 samples finished, samples 12 and 27
+   stopped at 0.70 and 0.85 ms, and the 180 mV case at tt finished for the
+   first time since the CC-PGA was drawn.
+
+The spread rows stay pending with the figures of the samples that finish.

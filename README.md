@@ -42,35 +42,42 @@ with estimated wire loads. "Extracted" marks the rows whose bench runs the
 CC-PGA alone, so every other channel figure comes from that mix. The limits
 are the specification's, and every open item stands in `signoff/pending`
 with its reason. All figures below come from one `.ci/run` of this tree on a
-clean clone on 2026-12-20, whose last steps are the whole
+clean clone on 2026-12-21, whose last steps are the whole
 `signoff run signoff/cc_pga.toml` and `signoff run signoff/kasdel.toml` (the
 runs that `make check` repeats).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 2 events | 3 events | tt | met |
-| function_corners | at least 2 events | 3 to 4 events | tt | met |
-| theta_high_on | 0.6 to 1.6 % | 0.87 to 1.28 % | ff_hot to ss_cold | met |
-| theta_high_off | 0.6 to 1.6 % | 1.12 to 1.44 % | ss_hot to ss_cold | met |
-| theta_wide_on | 5 to 13 % | 6.73 to 9.64 % | ff_hot to ss_cold | met |
-| theta_wide_off | 5 to 13 % | 8.88 to 11.4 % | ss_hot to ss_cold | met |
-| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 6 of 30 samples stop; 0.043 and 0.013 computed outside signoff from the figures of the 24 that finish | tt | open |
-| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | no figure, the 180 mV run stops | tt | printed |
-| noise_front_end | at most 100 uV | 77.1 uV (42.5 to 77.1) | ff_hot | met |
-| ramp_on_count | within 10 % | 0.9 to 2.5 % | ff_hot to tt | met |
+| function_typical | at least 2 events | 5 events | tt | met |
+| function_corners | at least 2 events | 4 to 6 events | all | met |
+| theta_high_on | 0.6 to 1.6 % | 0.854 to 1.11 % | ss_hot to ss_cold | met |
+| theta_high_off | 0.6 to 1.6 % | 0.849 to 1.11 % | ss_hot to ss_cold | met |
+| theta_wide_on | 5 to 13 % | 6.24 to 8.16 % | ss_hot to ss_cold | met |
+| theta_wide_off | 5 to 13 % | 6.57 to 8.50 % | ss_hot to ss_cold | met |
+| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 2 of 30 samples stop; 0.016 and 0.018 computed outside signoff from the figures of the 28 that finish | tt | open |
+| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.551 % and 0.564 % | tt | printed |
+| noise_front_end | at most 100 uV | 77.2 uV (42.5 to 77.2) | ff_hot | met |
+| ramp_on_count | within 10 % | 1.88 to 3.84 % | ff_hot to tt | met |
 | ramp_no_off | no OFF event | 0 events | all | met |
 | static_power | at most 1.5 uW | 0.847 uW | tt | met |
 | loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
-| loop_pga | at least 45 deg | 66.0 deg (66.0 to 69.7), extracted | ff_hot | met |
-| cc_pga_loop (CC-PGA configuration) | at least 45 deg | 66.0 deg, extracted | ff_hot | met |
-| loop_modulator | at least 45 deg | 79.7 deg (79.7 to 81.8) | ss_cold | met |
-| startup | at least 2 events | 3 to 4 events | all | met |
+| loop_pga | at least 45 deg | 66.1 deg (66.1 to 69.8), extracted | ff_hot | met |
+| cc_pga_loop (CC-PGA configuration) | at least 45 deg | 66.1 deg (66.1 to 69.8), extracted | ff_hot | met |
+| loop_modulator | at least 45 deg | 78.9 deg (78.9 to 80.3) | ss_cold | met |
+| startup | at least 2 events | 4 to 6 events | all | met |
 | photodiode_dark (own) | at most 3 pA | 2.50 pA (1.98 to 2.50) | ss_hot | met |
-| comparator_release (own) | at most 0.33 us | 0.266 us (0.234 to 0.266) | ff_hot | met |
-| modulator_residue (own) | at most 1 % | 0.63 % (0.25 to 0.63) | ss_hot | met |
-| pga_reset_margin (own) | at least 1.3 | 1.81 (1.81 to 2.76) | ff_hot | met |
-| step_decade_up, step_decade_down (own) | within 10 % | -20.0 to -28.8 % and -14.5 to -18.6 % | all | open |
-| startup rows after a gain change and a reset (own) | at least 2 events, and no event at constant light | 2 to 3 events; 0 events | all | met |
+| comparator_release (own) | at most 0.33 us | 0.324 us (0.282 to 0.324) | ss_hot | met |
+| modulator_residue (own) | at most 1 % | 0.118 % (0.057 to 0.118) | ff_hot | met |
+| pga_reset_margin (own) | at least 1.3 | 2.06 (2.06 to 3.02) | ff_hot | met |
+| modulator_reset_delay (own) | at least 1.3 | 6.32 (6.32 to 55.4) | tt | met |
+| theta_high_symmetry (own) | 0.9 to 1.1 | 0.995 to 1.015 | ss_hot to ff_hot | met |
+| modulator_delta_on, modulator_delta_off (own) | 293 to 359 mV | 319 and 317 mV | tt | met |
+| modulator_dump_step (own) | within 5 mV | -6.18 to 13.0 mV | ff_hot to ss_hot | open |
+| modulator_dump_offset (own) | within 4 mV | -2.96 to -2.22 mV | ff_hot to ss_cold | met |
+| theta_high_quiet, theta_high_quiet_drift, theta_high_quiet_window (own) | 0 events, at most 33 mV, at least 100 us | 0 events, 2.47 to 3.43 mV, 182 to 201 us | all | met |
+| the same and the wrong-polarity and overlap rows in every mismatch sample (own) | as at the corners | 0 events, 0.4 to 17.1 mV and 129 to 225 us, no event of the wrong polarity and no overlap in the 28 samples that finish; 2 stop | tt | open |
+| step_decade_up, step_decade_down (own) | within 10 % | -32.1 to -28.6 % and -28.8 to -21.8 % | all | open |
+| startup rows after a gain change and a reset (own) | at least 2 events, and no event from the reset to the next step | 2 to 4 events; 0 events | all | met |
 | overlap rows (own) | 0 | 0 | all | met |
 | wrong-polarity rows (own) | 0 | 0 | all | met |
 | logic_failures, logic_checks | no failure in at least 50 checks | 0 failures in 352 checks | | met |
@@ -81,17 +88,15 @@ runs that `make check` repeats).
 
 The CC-PGA configuration also passes DRC (no violation), LVS (102 devices
 and 10 ports) and its planted layout fault, and it is signed off on its own
-(SIGNOFF PASS). Its area is 6382 um² and its wiring 272 fF.
+(SIGNOFF PASS).
 
 The event benches run with a maximum step of 200 ns (175 ns in the start-up
-bench and 150 ns in the ramp bench), because with the kit's transistor model
-a handshake gate that switches inside a long step can send Newton astray for
-good. That makes a contrast-threshold run take about 3 minutes and a ramp,
-decade-step or start-up run 4.4 to 7.2, over the 2-minute budget. The design
-failure note "Event transients stop with timestep too small" says what was
-found and tried, including which step and starting point each bench needs
-to finish at every corner, and the CPU table in `doc/` has the time of every
-run.
+bench and 125 ns in the ramp bench), because with the kit's transistor model
+a handshake gate or a comparator that switches inside a long step can send
+Newton astray for good. The design failure note "Event transients stop with
+timestep too small" says what was found and tried, including which step
+each bench needs to finish at every corner, and the CPU table in `doc/` has
+the time of every run.
 
 ## Building and checking
 
@@ -127,10 +132,7 @@ bench.
 `make nodeset` rewrites `benches/parts/theta_high_nodeset.inc`, the
 operating point at tt from which the `theta_high` bench starts its solver
 (half of its mismatch samples found none from a cold start). The committed
-file was written before the CC-PGA was drawn. Written again from the drawn
-channel, it made `theta_high` stop at tt with "timestep too small", so we
-kept the earlier one (design failure note "Event transients stop with
-timestep too small").
+file was written from the channel as it is now.
 
 `make crossed` runs each block's shortest bench at the corners that cross
 the locked ones (fast transistors at 3.0 V, slow with best-case passives and
