@@ -5,7 +5,10 @@ The table comes from one ``.ci/run`` of this tree on a clean clone on
 2026-12-21 on an 8-core machine, with the CC-PGA extracted from its layout,
 which took 35 min 46 s of wall time and 249 CPU-minutes (``time`` around the
 whole run, the build, the tests, the CC-PGA's own configuration and the flow
-included). signoff does not report the CPU time of each run, so the time of
+included). A second clean-clone run of the next commit, whose netlists and
+decks are the same, gave the same values.csv in 32 min 5 s and
+224 CPU-minutes, so the machine's load moves these times by about a tenth.
+signoff does not report the CPU time of each run, so the time of
 a run below is the wall time between its deck and its last output file. Each
 run is one ngspice thread, and with eight of them at once the wall time is
 close to the CPU time: the run times below add up to 252 minutes.
@@ -62,7 +65,7 @@ close to the CPU time: the run times below add up to 252 minutes.
      - about 30 s in all
      - finished
 
-The whole run grew from 184 to 249 CPU-minutes against the 120 of the plan
+The whole run grew from 184 to 224 to 249 CPU-minutes against the 120 of the plan
 (listed as ``cpu_budget``). Most of the growth comes from the repaired
 deltas. The OFF delta was a quarter too large and both were a fifth too
 large, so every event bench now sends 20 to 40 % more events, at 400 to 600

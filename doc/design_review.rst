@@ -46,8 +46,9 @@ the other cells as schematic netlists, unless the row names another run.
      - Theta ramps sized to the slowest high-pass lose signal to the shortest
        one, so theta_high reads 20 to 50 % high.
      - serious
-     - Ramps of 1 ms, under 1 % of the shortest high-pass time constant (CC-PGA
-       corner 0.04 to 0.09 Hz); the CC-PGA excursion is printed.
+     - Ramps of 0.8 ms (1 ms before the third review), under 1 % of the
+       shortest high-pass time constant (CC-PGA corner 0.04 to 0.09 Hz); the
+       CC-PGA excursion is printed.
      - ``theta_high``, ``theta_wide`` print ``pga_excursion_mv``
      - theta_high 0.85 to 1.11 %, theta_wide 6.24 to 8.50 %, all met; CC-PGA
        excursion 235 to 299 mV in the high range
