@@ -65,7 +65,7 @@ close to the CPU time: the run times below add up to 252 minutes.
      - about 30 s in all
      - finished
 
-The whole run grew from 184 to 224 to 249 CPU-minutes against the 120 of the plan
+The whole run grew from 184 to between 224 and 249 CPU-minutes against the 120 of the plan
 (listed as ``cpu_budget``). Most of the growth comes from the repaired
 deltas. The OFF delta was a quarter too large and both were a fifth too
 large, so every event bench now sends 20 to 40 % more events, at 400 to 600
