@@ -245,7 +245,8 @@ the other cells as schematic netlists, unless the row names another run.
      - own rows ``theta_high_quiet``, ``theta_high_quiet_drift``,
        ``modulator_reset_delay`` and their sample rows
      - no event before the ramp and vdm's drift 2.5 to 3.4 mV at every
-       corner, met; CC-PGA reset step -6.0 to +0.5 mV; modulator reset
+       corner, met; CC-PGA reset step -6.0 to +0.5 mV in ``pga_reset``
+       and -5.1 to +0.8 mV in the channel (by hand, see the note); modulator reset
        released 6.3 to 55 times the CC-PGA's settling after it, met; in
        the 28 samples that finish no event and 0.4 to 17.1 mV (2 stop,
        listed)

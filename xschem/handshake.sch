@@ -494,7 +494,7 @@ C {lab_pin.sym} 5840 370 0 1 {name=l522 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5960 340 0 0 {name=Cw_rst_dm_n model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5960 310 0 1 {name=l523 lab=rst_dm_n}
 C {lab_pin.sym} 5960 370 0 1 {name=l524 lab=vss}
-T {run = NOR(rst, rst_dm): high once the stretched modulator reset has ended; clr is its complement} 0 230 0 0 0.25 0.25 {}
+T {run = NOR(rst, rst_dm): high once the stretched modulator reset has ended; clr is its complement. Minimum size, they switch only at a reset} 0 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mrunp0 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l601 lab=rst}
 C {lab_pin.sym} 20 270 0 1 {name=l602 lab=vdd}
@@ -525,7 +525,7 @@ C {lab_pin.sym} -20 1000 0 0 {name=l621 lab=run}
 C {lab_pin.sym} 20 970 0 1 {name=l622 lab=clr}
 C {lab_pin.sym} 20 1030 0 1 {name=l623 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l624 lab=vss}
-T {d1_n held high and trig low until run rises} 400 920 0 0 0.25 0.25 {}
+T {d1_n held high and trig low until run rises. Minimum size: the clear switch sits in series with the starving device, which sets the current} 400 920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 980 0 0 {name=Md1pr l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 980 0 0 {name=l625 lab=run}
 C {lab_pin.sym} 420 950 0 1 {name=l626 lab=vdd}

@@ -27,3 +27,14 @@ events and vdm's drift in between. The figures here come from
 ``pga_reset`` in the CI run of 2026-12-21, extracted CC-PGA and schematic
 handshake; in the same run ``theta_high`` sent no event before its ramp at
 any corner or in any of the 28 samples that finished.
+
+In the channel itself the step is -5.1 to +0.8 mV: a copy of each corner's
+``theta_high`` deck from that CI run, cut at 250 us and rerun by hand with
+rst_pga saved, read vpga 0.5 us before rst_pga fell and 50 us after it,
+and vpga moved by under 0.1 mV in the next 50 us.
+
+The ramp first started at 240 us. In the whole run before the CI, mismatch
+in the starved delays put the modulator's release anywhere from 75 to
+170 us into the run, so 4 of the 30 samples had less than 100 us of
+constant light before the ramp (69 to 97 us). The ramp now starts at
+300 us, which leaves 129 to 225 us in the samples that finish.
