@@ -152,7 +152,7 @@ vx trunk with MDUM beyond it, which brings rst_b's coupling onto vx down to
 channel, away from vpga (1.05 fF instead of 2.45 fF), the prm track moved
 beyond vdd, away from rst_b, and MGRP now sits between MGOP and MIRDP. The
 step is now -6.0 to +0.5 mV at the four corners (``pga_reset``, and -5.1
-to +0.8 mV in the channel, design failure note above). The
+to +0.8 mV in the channel, from the same note). The
 dummy's vx straps now cross the switch, so the wiring between vpga and vx
 grew from 0.52 to 0.72 fF, which lowers the high-range gain by about 0.2 dB.
 The loop figures above come from the layout before this change, and the
