@@ -9,12 +9,14 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim function logic flow layout picture test check crossed nodeset clean
-all: netlists cosim function
+.PHONY: all netlists cosim model function logic flow layout picture test check crossed nodeset clean
+all: netlists cosim model function
 
 netlists: $(NETLISTS)
 
 cosim: build/aer_ack.so
+
+model: build/kasdel_channel.osdi
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/%.spice: xschem/%.sch xschem/%.sym
@@ -31,6 +33,11 @@ build/aer_ack.so: $(RTL)
 	@test -s build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+build/kasdel_channel.osdi: model/kasdel_channel.va
+	@mkdir -p build
+	openvaf $< -o $@
+	@test -s $@
+
 layout: build/layout/cc_pga.gds
 
 build/layout/%.gds: layout/%.py
@@ -44,7 +51,7 @@ picture:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cc_pga.py \
 	  -rd out=build/layout/cc_pga.gds -rd png=doc/cc_pga_layout.png
 
-function: netlists cosim
+function: netlists cosim model
 	signoff sim $(CONFIG) function --corner tt
 
 logic:
@@ -57,7 +64,7 @@ flow:
 test:
 	tclsh tests/run.tcl
 
-check: netlists cosim layout test
+check: netlists cosim model layout test
 	signoff run signoff/cc_pga.toml
 	signoff run $(CONFIG)
 
@@ -68,7 +75,7 @@ crossed: netlists cosim
 
 # operating-point guesses for theta_high, whose mismatch samples often find
 # no operating point without them
-nodeset: netlists cosim
+nodeset: netlists cosim model
 	rm -rf build/nodeset
 	# sim exits 1 on any missed row; the run folder is all we need, and the
 	# script below fails on its own if the run left no deck

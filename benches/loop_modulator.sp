@@ -61,6 +61,7 @@ let ti = -i(vprobe) / (1 + i(vprobe))
 let loop = (tv * ti - 1) / (2 + tv + ti)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata loop_gain.dat loop_db loop_deg
 meas ac unity_gain_hz when loop_db = 0 fall = 1
 meas ac phase_at_unity find loop_deg at = unity_gain_hz
 meas ac dc_loop_gain_db find loop_db at = 1k

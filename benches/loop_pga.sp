@@ -125,6 +125,7 @@ let tloop = -1/(1 - 1/(2*(ivolt*vcur - vvolt*icur) + vvolt + icur))
 let tmag = mag(tloop)
 let tphase = 180/pi*cph(tloop)
 let tdb = db(tloop)
+wrdata loop_gain_high.dat tdb tphase
 meas ac ugf_high_hz when tmag=1 fall=1
 meas ac phase_high find tphase when tmag=1 fall=1
 meas ac loop_gain_high_db find tdb at=1
@@ -155,6 +156,7 @@ let tloop = -1/(1 - 1/(2*(ivolt*vcur - vvolt*icur) + vvolt + icur))
 let tmag = mag(tloop)
 let tphase = 180/pi*cph(tloop)
 let tdb = db(tloop)
+wrdata loop_gain_wide.dat tdb tphase
 meas ac ugf_wide_hz when tmag=1 fall=1
 meas ac phase_wide find tphase when tmag=1 fall=1
 meas ac loop_gain_wide_db find tdb at=1

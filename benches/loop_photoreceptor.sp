@@ -75,6 +75,7 @@ foreach current 100p 1n 10n
   let loop_gain = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
+  wrdata loop_gain_{$current}.dat gain_db phase_deg
   let dc_gain = gain_db[0]
   echo "loop_gain_dc_{$current}_db = $&dc_gain"
   meas ac ugf_{$current}_hz when gain_db = 0 fall = 1

@@ -42,6 +42,7 @@ let frequency_noise = frequency
 ac dec 50 1 300
 let transfer = mag(v(xchannel.vpga) / v(xchannel.vpr))
 let density_pr = noise1.density_out / transfer
+wrdata noise_density.dat density_pr
 
 * trapezoidal integral of the power density
 let points = length(noise1.frequency_noise)

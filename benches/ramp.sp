@@ -2,11 +2,11 @@ Kasdel encoding integrity: 1 nA to 10 nA in 2 ms, wide range, against theta_on o
 .include spice/kasdel_channel.spice
 .include benches/parts/rig.inc
 
-* theta_on from an exponential ramp of 0.9 into 1 nA, then the linear ramp
+* theta_on from an exponential ramp of 0.45 into 1 nA, then the linear ramp
 .param i_start = 1n
-.param span = 0.9
+.param span = 0.45
 .param t_start = 200u
-.param t_ramp = 1m
+.param t_ramp = 0.5m
 .param t_linear = {t_start + t_ramp}
 .param t_top = {t_linear + 2m}
 .param t_stop = {t_top + 1m}

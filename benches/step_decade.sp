@@ -2,16 +2,18 @@ Kasdel decade steps: 1 nA to 10 nA and back, wide range, against theta of the sa
 .include spice/kasdel_channel.spice
 .include benches/parts/rig.inc
 
-* theta from exponential ramps of 0.9 up into 1 nA and back, then the steps
+* theta from exponential ramps of 0.45 up into 1 nA and back, then the steps
 .param i_base = 1n
-.param span = 0.9
+.param span = 0.45
 .param t_start = 200u
-.param t_ramp = 1m
+.param t_ramp = 0.5m
 .param t_peak = {t_start + t_ramp}
 .param t_low = {t_peak + t_ramp}
 .param t_up = {t_low + 100u}
-.param t_down = {t_up + 1m}
-.param t_stop = {t_down + 1m}
+* Every event of a step came within 35 us of it at the four corners, so
+* 0.5 ms after each step leaves room for a slope-limited front end.
+.param t_down = {t_up + 0.5m}
+.param t_stop = {t_down + 0.5m}
 .param rate = {span / t_ramp}
 .csparam threshold = {vdd / 2}
 .csparam rate = {rate}

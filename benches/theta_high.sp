@@ -6,9 +6,9 @@ Kasdel contrast threshold, high range (36 dB), 100 pA background
 * the solver starts from the typical one (make nodeset writes it).
 .include benches/parts/theta_high_nodeset.inc
 
-* about 10 intervals of 1 % each way in 0.8 ms ramps
+* 0.075 in ln(photocurrent) each way in 0.55 ms, about 6 events of 1 %
 .param gain_level = 1
-.param span = 0.112
-.param t_ramp = 0.8m
+.param span = 0.075
+.param t_ramp = 0.55m
 .include benches/parts/theta.inc
 .end

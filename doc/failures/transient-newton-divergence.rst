@@ -136,4 +136,26 @@ run again at tt, and each attempt is recorded here.
    stopped at 0.70 and 0.85 ms, and the 180 mV case at tt finished for the
    first time since the CC-PGA was drawn.
 
-The spread rows stay pending with the figures of the samples that finish.
+5. Shorter contrast-threshold ramps at the same rate, to cut CPU time:
+   0.075 in ln(photocurrent) each way over 0.55 ms in the high range
+   (0.55 over 0.55 ms in the wide range), so about 6 events each way
+   instead of 10 (``signoff sim theta_high`` at tt with its 30 samples,
+   2026-12-21): the typical run and the 180 mV case finished, and 29 of
+   30 samples, with sample 23 stopped at 0.56 ms. Theta at tt moved from
+   1.0120 and 1.0124 % to 1.0125 and 1.0121 %.
+6. 0.08 each way over 0.4 ms, a rate 47 % higher (same bench and date):
+   the typical run stopped at 0.65 ms, and samples 18 and 21 at 0.49 and
+   0.65 ms. One run proves little, but the ramp bench, whose events come
+   every 20 us, also needs the shortest step, so the ramps keep the rate of
+   about 0.14 per ms of attempt 5.
+
+The start-up bench's settling before its first step was cut from 5 ms to
+save CPU time, with the rest of the run moved up with it (``signoff sim
+startup``, 2026-12-21). With 1 ms and with 2 ms it stopped at ff_hot, both
+times 0.405 ms after the step, among the OFF events that follow the step
+back. With 1.5 ms it finished at all four corners with the same event
+counts as before, so it runs with 1.5 ms.
+
+Which samples stop changes with every change to a deck, and no setting
+found so far gets all 30 through. The spread rows stay pending with the
+figures of the samples that finish.
