@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim model function logic flow layout picture test check crossed nodeset clean
+.PHONY: all netlists cosim model function logic flow layout picture plots test check crossed nodeset clean
 all: netlists cosim model function
 
 netlists: $(NETLISTS)
@@ -67,6 +67,12 @@ test:
 check: netlists cosim model layout test
 	signoff run signoff/cc_pga.toml
 	signoff run $(CONFIG)
+
+# datasheet plots from the run folder of a whole signoff run, outside CI
+# (gnuplot); RUN=build/signoff/kasdel by default
+RUN ?= build/signoff/kasdel
+plots:
+	tclsh doc/plots.tcl $(RUN) doc
 
 # each block's shortest bench at the crossed corners, outside CI; the
 # results are kept in doc/crossed_corners.rst

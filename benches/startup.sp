@@ -8,16 +8,13 @@ Kasdel start-up: supply ramp, reset and the +0.4 step; then a gain change and a 
 .param i_dark = 1n
 .param step = {exp(0.4)}
 .param step_high = {exp(0.04)}
-* The modulator reset is released 75 to 170 us after the supply ramp, so
-* 1.5 ms leaves the channel settled for the step (5 ms in the plan, cut
-* for CPU time).
-.param t_settled = 1.5m
-.param t_gain = 2.3m
-.param t_high = 2.5m
-.param t_burst = 3.3m
-.param t_back = 3.5m
-.param t_again = 3.9m
-.param t_stop = 4.3m
+.param t_settled = 5m
+.param t_gain = 5.8m
+.param t_high = 6.0m
+.param t_burst = 6.8m
+.param t_back = 7.0m
+.param t_again = 7.4m
+.param t_stop = 7.8m
 .csparam threshold = {vdd / 2}
 .csparam t_settled = {t_settled}
 .csparam t_wide_down = {t_settled + 400u}

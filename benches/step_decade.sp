@@ -2,7 +2,7 @@ Kasdel decade steps: 1 nA to 10 nA and back, wide range, against theta of the sa
 .include spice/kasdel_channel.spice
 .include benches/parts/rig.inc
 
-* theta from exponential ramps of 0.45 up into 1 nA and back, then the steps
+* theta from exponential ramps of 0.45 up from 1 nA and back, then the steps
 .param i_base = 1n
 .param span = 0.45
 .param t_start = 200u
@@ -31,7 +31,7 @@ vgain gain_in 0 0
 vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 
 * 1 us edges
-biph iph_ctl 0 v = {i_base * exp(-span)}
+biph iph_ctl 0 v = {i_base}
 + * exp(rate * min(max(time - t_start, 0), t_ramp) - rate * min(max(time - t_peak, 0), t_ramp))
 + * (1 + 9 * min(max(time - t_up, 0) / 1u, 1) - 9 * min(max(time - t_down, 0) / 1u, 1))
 

@@ -154,7 +154,8 @@ save CPU time, with the rest of the run moved up with it (``signoff sim
 startup``, 2026-12-21). With 1 ms and with 2 ms it stopped at ff_hot, both
 times 0.405 ms after the step, among the OFF events that follow the step
 back. With 1.5 ms it finished at all four corners with the same event
-counts as before, so it runs with 1.5 ms.
+counts as before. The start-up row itself names 5 ms of settling, though,
+so the bench keeps 5 ms, with which it finished at every corner.
 
 Which samples stop changes with every change to a deck, and no setting
 found so far gets all 30 through. The spread rows stay pending with the
