@@ -7,9 +7,10 @@ Kasdel contrast threshold, high range (36 dB), 100 pA background
 .include benches/parts/theta_high_nodeset.inc
 
 * 0.075 in ln(photocurrent) each way in 0.55 ms, about 6 events of 1 %;
-* the 180 mV case, whose theta is half as large, takes half the span
+* the 180 mV case, whose theta is half as large, takes about half the span
 .param gain_level = 1
-.param span = {vtheta > 0.25 ? 0.075 : 0.04}
+.param span = 0.075
+.param span_fine = 0.04
 .param t_ramp = 0.55m
 .include benches/parts/theta.inc
 .end

@@ -5,6 +5,7 @@ Kasdel contrast threshold, wide range (18 dB), 100 pA background
 * 0.55 in ln(photocurrent) each way in 0.55 ms, about 6 events of 8 %
 .param gain_level = 0
 .param span = 0.55
+.param span_fine = 0.55
 .param t_ramp = 0.55m
 .include benches/parts/theta.inc
 .end

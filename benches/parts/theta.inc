@@ -1,12 +1,14 @@
 * Contrast threshold run: an exponential photocurrent ramp up and back down
 * across i_center, each half lasting t_ramp and spanning span in
-* ln(photocurrent).  The deck sets gain_level, span and t_ramp.
+* ln(photocurrent), or span_fine below a 250 mV threshold.  The deck sets
+* gain_level, span, span_fine and t_ramp.
 
 .param i_center = 100p
 * The ramp starts over 100 us after the modulator reset is released, which
 * mismatch in the starved delays puts 75 to 170 us into the run.
 .param t_start = 300u
-.param rate = {span / t_ramp}
+.param ramp_span = {vtheta > 0.25 ? span : span_fine}
+.param rate = {ramp_span / t_ramp}
 .param t_peak = {t_start + t_ramp}
 .param t_stop = {t_start + 2 * t_ramp}
 .csparam threshold = {vdd / 2}
@@ -25,7 +27,7 @@ vgain gain_in 0 {gain_level * vdd}
 vreset rst_n_in 0 pwl(0 0 60n 0 62n {vdd})
 
 * photocurrent
-biph iph_ctl 0 v = {i_center * exp(-span / 2)}
+biph iph_ctl 0 v = {i_center * exp(-ramp_span / 2)}
 + * exp(rate * min(max(time - t_start, 0), t_ramp) - rate * max(time - t_peak, 0))
 
 xrig vdd supply 0 iph_ctl gain_in rst_n_in req_on_n req_off_n ack_n rst event_valid
