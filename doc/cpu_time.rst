@@ -1,17 +1,15 @@
 CPU time of the CI run
 ======================
 
-The table comes from one ``.ci/run`` of this tree on a clean clone on
-2026-12-21 on an 8-core machine, with the CC-PGA extracted from its layout,
-which took 35 min 46 s of wall time and 249 CPU-minutes (``time`` around the
-whole run, the build, the tests, the CC-PGA's own configuration and the flow
-included). A second clean-clone run of the next commit, whose netlists and
-decks are the same, gave the same values.csv in 32 min 5 s and
-224 CPU-minutes, so the machine's load moves these times by about a tenth.
-signoff does not report the CPU time of each run, so the time of
-a run below is the wall time between its deck and its last output file. Each
-run is one ngspice thread, and with eight of them at once the wall time is
-close to the CPU time: the run times below add up to 252 minutes.
+The table comes from one ``.ci/run`` of commit 92b8882 on a clean clone on
+2026-12-21 on an 8-core machine with nothing else running, with the CC-PGA
+extracted from its layout. It took 20 min 40 s of wall time and 148.8
+CPU-minutes (``time`` around the whole run, user and system, the build, the
+tests, the CC-PGA's own configuration and the flow included). signoff does
+not report the CPU time of each run, so the time of a run below is the wall
+time between its deck and its last output file. Each run is one ngspice
+thread, and with eight at once the wall time is close to the CPU time: the
+run times below add up to 146 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -22,72 +20,83 @@ close to the CPU time: the run times below add up to 252 minutes.
      - How the runs ended
    * - theta_high
      - 4 + 1 at 180 mV + 30 samples
-     - 205, 194, 234, 237; 305 at 180 mV; 5,610 s for the 30 samples, 157 to 249 s for those that finished
-     - finished, except samples 12 and 27, which stopped with "timestep too small"
+     - 85, 77, 98, 94; 3,220 s for the 30 samples, 91 to 124 s for those
+       that finished
+     - finished, except sample 23, which stopped with "timestep too small"
+       at 0.56 ms
    * - theta_wide
      - 4
-     - 197, 232, 220, 213
+     - 87, 108, 97, 98
      - finished
    * - ramp
      - 4
-     - 505, 637, 567, 573
+     - 346, 418, 341, 342
      - finished (125 ns maximum step)
-   * - step_decade
-     - 4
-     - 493, 597, 557, 541
-     - finished
    * - startup
      - 4
-     - 444, 451, 501, 502
+     - 309, 294, 315, 306
      - finished (175 ns maximum step)
+   * - step_decade
+     - 4
+     - 210, 261, 229, 207
+     - finished
+   * - model (transistor theta run, block runs and the model)
+     - 4
+     - 102, 95, 115, 116
+     - finished
+   * - model_sine
+     - 1
+     - 87
+     - finished
    * - modulator_step
      - 4
-     - 127, 188, 132, 131
+     - 72, 96, 69, 76
      - finished
    * - function
      - 4
-     - 68, 74, 74, 69
+     - 44, 51, 47, 47
      - finished
    * - pga_reset
      - 4
-     - 37, 38, 37, 31
+     - 20, 20, 18, 20
      - finished
-   * - power
-     - 1
-     - 8
-     - finished
-   * - noise, dark and the three loop benches
-     - 4 each
-     - 4 at most
+   * - power, noise, dark and the three loop benches
+     - 1 or 4 each
+     - 6 at most
      - finished
    * - CC-PGA configuration (DRC, LVS, extraction, ``loop_pga``)
      - 1 + 4
      - about 30 s in all
      - finished
 
-The whole run grew from 184 to between 224 and 249 CPU-minutes against the 120 of the plan
-(listed as ``cpu_budget``). Most of the growth comes from the repaired
-deltas. The OFF delta was a quarter too large and both were a fifth too
-large, so every event bench now sends 20 to 40 % more events, at 400 to 600
-time points each. ``step_decade`` and ``startup`` grew most for that reason.
-``modulator_step`` now runs the follower, the CC-PGA, the handshake and the
-periphery in the loop, and the ramp bench needs a 125 ns step. The 180 mV
-case and 2 more samples now run to the end. The contrast-threshold ramps
-were shortened from 1 ms to 0.8 ms, which removed 0.4 ms of the 2.24 ms
-that each of the 39 runs that use them simulated.
+The run before took 224 and 249 CPU-minutes in two clean-clone runs, against
+the 183 of the run before that and the 120 of the plan (listed as
+``cpu_budget``). The equal deltas had put 20 to 40 % more events into every
+event bench, and an event costs about 600 analog time points at about three
+Newton iterations each, most of them in the bursts where the handshake's
+gates switch. Neither the time step nor the tolerances could be eased for
+it: a 1 us maximum step, ``reltol=3e-4``, ``reltol=1e-3`` or ngspice's
+normal truncation tolerance (``set xtrtol=7``; with XSPICE parts in the
+deck ngspice uses 1) each stopped the theta run at tt with "timestep too
+small", two of them in a copy of the deck cut short at 0.5 ms (design
+failure note "Event transients stop with timestep too small").
+So the benches now send fewer events:
 
-The contrast-threshold, decade-step and modulator benches run with a
-maximum step of 200 ns, the start-up bench with 175 ns and the ramp bench
-with 125 ns (see the design failure note on event transients), so a large
-share of their time points are there only to keep the step short, at 8 to
-12 ms a point. ``function`` keeps the 5 us step, and there an event costs
-about 550 points: the points gather in bursts at the request, at the
-acknowledge with the dump, at the acknowledge release and at the end of
-Delay2, where the logic gates switch one after another in steps of 10 to
-30 ps. Counted by ngspice's ``rusage`` on the ``function`` deck at tt, the
-repaired channel takes 27,226 Newton iterations against 19,247 before (10
-events against 7) at the same cost an iteration, so the growth is in the
-events and not in the cells.
+- the contrast-threshold ramps span 0.075 (high range) and 0.55 (wide
+  range) in ln(photocurrent) over 0.55 ms each way, at the same rate as
+  before, which gives about 6 events each way instead of 10, and theta at
+  tt moved by under 0.1 %;
+- the 180 mV case spans 0.04, since its theta is half as large;
+- the theta ramps at the start of ``ramp`` and ``step_decade`` span 0.45
+  over 0.5 ms (5 or 6 events) instead of 0.9 over 1 ms;
+- ``step_decade`` waits 0.5 ms after each step instead of 1 ms, since every
+  event of a step came within 35 us of it.
+
+The ``model`` bench takes its deltas and handshake timing from its own
+transistor theta run, which is the run it is compared with, so it adds no
+loop run of its own. The whole run is now under the 183 CPU-minutes, and it
+is still over the plan's 120, because an event costs about four times the
+150 time points the plan assumed.
 
 The ``logic`` and ``flow`` benches run inside the same signoff run. Alone,
 with ``signoff sim`` on an earlier tree, ``logic`` took a few seconds and

@@ -5,8 +5,8 @@ The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
 it. "Result" gives the figures of the whole ``signoff run`` in the CI run
-of this tree on 2026-12-21, with the CC-PGA extracted from its layout and
-the other cells as schematic netlists, unless the row names another run.
+of commit 92b8882 on 2026-12-21, with the CC-PGA extracted from its layout
+and the other cells as schematic netlists, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,15 @@ the other cells as schematic netlists, unless the row names another run.
      - Theta ramps sized to the slowest high-pass lose signal to the shortest
        one, so theta_high reads 20 to 50 % high.
      - serious
-     - Ramps of 0.8 ms (1 ms before the third review), under 1 % of the
+     - Ramps of 0.55 ms (1 ms before the third review), far under 1 % of the
        shortest high-pass time constant (CC-PGA corner 0.04 to 0.09 Hz); the
-       CC-PGA excursion is printed.
+       CC-PGA excursion is printed. They span about 6 events each way
+       instead of the plan's 12 intervals, to hold the CPU budget, which moved
+       theta at tt by under 0.1 %.
      - ``theta_high``, ``theta_wide`` print ``pga_excursion_mv``
      - theta_high 0.85 to 1.11 %, theta_wide 6.24 to 8.50 %, all met; CC-PGA
-       excursion 235 to 299 mV in the high range
+       excursion 157 to 197 mV in the high range; the model rows at
+       ss_hot and ff_hot, -2.9 % at worst, met
    * - 5
      - The CPU budget does not close with a free-running bench clock.
      - serious
@@ -183,9 +186,13 @@ the other cells as schematic netlists, unless the row names another run.
      - Summing-node leakage sets where the CC-PGA output settles and drifts
        the modulator at 70 C.
      - minor
-     - To be stated in the datasheet.
-     - datasheet
-     - not written yet
+     - Stated in the datasheet at 70 C, from the new ``leakage`` bench.
+     - datasheet, ``leakage`` (``signoff sim`` by hand; no row uses it)
+     - larger than estimated: at 70 C the modulator's summing node leaks 40
+       to 145 fA and its output drifts 3.3 to 13.8 V/s, 10 to 42 background
+       OFF events a second; the CC-PGA would settle 0.55 V above vref
+       (ss_hot) or at the low rail (ff_hot); listed as
+       ``modulator_highpass``
    * - 21
      - The plan had no reset stretch, so a short periphery reset would leave
        the CC-PGA unreset.
@@ -220,7 +227,8 @@ the other cells as schematic netlists, unless the row names another run.
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 505 to 637 s, over the budget (listed)
+     - ``ramp`` takes 341 to 418 s, over the plan's budget (listed as
+       ``cpu_budget``); the whole run 148.8 CPU-minutes
    * - 26
      - The dump leaves charge on the virtual ground. Each ON dump moved vdm
        by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump
@@ -231,7 +239,7 @@ the other cells as schematic netlists, unless the row names another run.
        (design failure note "Dump switch leaves charge on the virtual
        ground"); ``modulator_step`` measures in the loop.
      - own rows ``theta_high_symmetry`` and ``modulator_dump_step``
-     - theta OFF over theta ON 0.995 to 1.015 at the four corners
+     - theta OFF over theta ON 0.994 to 1.015 at the four corners
        (1.25 before), met; the step of vdm when phi_s
        opens -6.2 to +13.0 mV (-3.7 mV at tt) against +-5 mV, missed at three corners (listed)
    * - 27
@@ -244,11 +252,11 @@ the other cells as schematic netlists, unless the row names another run.
        failure note "False OFF event after a reset").
      - own rows ``theta_high_quiet``, ``theta_high_quiet_drift``,
        ``modulator_reset_delay`` and their sample rows
-     - no event before the ramp and vdm's drift 2.5 to 3.4 mV at every
+     - no event before the ramp and vdm's drift 2.55 to 3.53 mV at every
        corner, met; CC-PGA reset step -6.0 to +0.5 mV in ``pga_reset``
        and -5.1 to +0.8 mV in the channel (by hand, see the note); modulator reset
        released 6.3 to 55 times the CC-PGA's settling after it, met; in
-       the 28 samples that finish no event and 0.4 to 17.1 mV (2 stop,
+       the 29 samples that finish no event and 0.4 to 17.1 mV (1 stops,
        listed)
    * - 28
      - A request latch set with nothing driving it in 4 of the 30 mismatch
@@ -258,8 +266,8 @@ the other cells as schematic netlists, unless the row names another run.
        (design failure note "Request latches with two idle states").
      - own rows ``theta_high_wrong_on_samples``,
        ``theta_high_wrong_off_samples`` and ``theta_high_overlaps_samples``
-     - 0 wrong-polarity events and 0 overlaps in each of the 28 samples
-       that finish; 2 samples stop and give no figure (listed)
+     - 0 wrong-polarity events and 0 overlaps in each of the 29 samples
+       that finish; sample 23 stops and gives no figure (listed)
    * - 29
      - The spread rows had no figure from the sign-off, because 6 of the 30
        samples stopped with "timestep too small".
@@ -267,9 +275,9 @@ the other cells as schematic netlists, unless the row names another run.
      - Every attempt recorded in the design failure note "Event transients
        stop with timestep too small".
      - ``spread_high_on``, ``spread_high_off``
-     - 28 of 30 samples finish, sigma/mean 0.016 (ON) and 0.018 (OFF)
-       over them, computed outside signoff; 2 stop (listed after four
-       recorded attempts)
+     - 29 of 30 samples finish, sigma/mean 0.016 (ON) and 0.018 (OFF)
+       over them, computed outside signoff; sample 23 stops (listed after
+       six recorded attempts)
    * - 30
      - The modulator amplifier's offset (vg 10.5 mV below vref) used most of
        the symmetry window.
@@ -279,7 +287,7 @@ the other cells as schematic netlists, unless the row names another run.
      - own rows ``modulator_dump_offset`` and ``theta_high_symmetry``
      - vg - vref at the dump -2.2 to -3.0 mV at the four corners, met; sigma about 3.7 mV estimated
        from the kit's mismatch figures against the plan's 2 mV (listed);
-       theta OFF over theta ON 0.947 to 1.060 in the samples that finish
+       theta OFF over theta ON 0.947 to 1.059 in the samples that finish
    * - 31
      - A quiet-window count could pass with the fault still there, because
        the ramp started 50 to 85 us after the modulator reset.
@@ -288,7 +296,7 @@ the other cells as schematic netlists, unless the row names another run.
        falls in every corner and sample, and vdm's drift is printed.
      - own rows ``theta_high_quiet_window`` and
        ``theta_high_quiet_drift`` and their sample rows
-     - 182 to 201 us at the corners and 129 to 225 us in the samples
+     - 182 to 201 us at the corners and 129 to 225 us in the 29 samples
        that finish, met; drift as in 27
    * - 32
      - A reset inside a handshake could send an event with nothing

@@ -47,3 +47,9 @@ the load halves a slew that has to fall by ten times. A slope limit of
 that size belongs in the CC-PGA's output stage or in a dedicated stage
 ahead of the modulator, and it must not slow the contrast-threshold ramps,
 whose slope is far below it.
+
+The bench stepped from 0.41 nA rather than 1 nA until 2026-12-21, because
+its theta ramps ended below their start. It now ramps up from 1 nA and back,
+so the step goes from 1 nA to 10 nA as its rows say. With the repaired
+deltas the CI run of 2026-12-21 gives -25.4 to -32.0 % up and -25.9 to
+-31.8 % down, the worst at ff_hot, so the rows stay open.

@@ -149,6 +149,16 @@ run again at tt, and each attempt is recorded here.
    every 20 us, also needs the shortest step, so the ramps keep the rate of
    about 0.14 per ms of attempt 5.
 
+To cut CPU time we also tried, on the theta deck at tt of the CI tree of
+2026-12-21 run by hand: a maximum step of 1 us (stopped at 0.85 ms, and 5 of
+the first 10 mismatch samples stopped as well), ``reltol=3e-4`` (stopped at
+0.49 ms), and, in a copy cut short at 0.5 ms, ``reltol=1e-3`` and
+``set xtrtol=7`` (both stopped at 0.49 ms, at the second event). ngspice
+tightens its truncation tolerance from 7 to 1 whenever XSPICE parts are in
+the deck, and ``xtrtol`` restores it; ``trtol`` alone has no effect then.
+The short steps at every switching gate are therefore what keeps the
+iteration on track, and each event costs about 600 time points.
+
 The start-up bench's settling before its first step was cut from 5 ms to
 save CPU time, with the rest of the run moved up with it (``signoff sim
 startup``, 2026-12-21). With 1 ms and with 2 ms it stopped at ff_hot, both

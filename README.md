@@ -35,16 +35,20 @@ threshold is therefore
 
 ## Results
 
-The CC-PGA is drawn (`layout/cc_pga.py`, described in
-`doc/cc_pga_layout.rst`), and every channel bench runs on its extracted
-netlist. The other leaf cells are not drawn yet and run as schematic netlists
-with estimated wire loads. "Extracted" marks the rows whose bench runs the
-CC-PGA alone, so every other channel figure comes from that mix. The limits
-are the specification's, and every open item stands in `signoff/pending`
-with its reason. All figures below come from one `.ci/run` of this tree on a
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions,
+the result of every requirement at each corner and the main curves. The
+CC-PGA is drawn (`layout/cc_pga.py`, described in `doc/cc_pga_layout.rst`),
+and every channel bench runs on its extracted netlist. The other leaf cells
+are not drawn yet and run as schematic netlists with estimated wire loads.
+"Extracted" marks the rows whose bench runs the CC-PGA alone, so every other
+channel figure comes from that mix, and "model" the rows that judge the
+Verilog-A model (`model/kasdel_channel.va`). The limits are the
+specification's, and every open item stands in `signoff/pending` with its
+reason. All figures below come from one `.ci/run` of commit 92b8882 on a
 clean clone on 2026-12-21, whose last steps are the whole
 `signoff run signoff/cc_pga.toml` and `signoff run signoff/kasdel.toml` (the
-runs that `make check` repeats).
+runs that `make check` repeats). It took 20 min 40 s and 148.8 CPU-minutes on
+8 cores (`doc/cpu_time.rst`).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -54,10 +58,10 @@ runs that `make check` repeats).
 | theta_high_off | 0.6 to 1.6 % | 0.849 to 1.11 % | ss_hot to ss_cold | met |
 | theta_wide_on | 5 to 13 % | 6.24 to 8.16 % | ss_hot to ss_cold | met |
 | theta_wide_off | 5 to 13 % | 6.57 to 8.50 % | ss_hot to ss_cold | met |
-| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 2 of 30 samples stop; 0.016 and 0.018 computed outside signoff from the figures of the 28 that finish | tt | open |
-| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.551 % and 0.564 % | tt | printed |
+| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 1 of 30 samples stops; 0.016 and 0.018 computed outside signoff from the figures of the 29 that finish | tt | open |
+| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.552 % and 0.563 % | tt | printed |
 | noise_front_end | at most 100 uV | 77.2 uV (42.5 to 77.2) | ff_hot | met |
-| ramp_on_count | within 10 % | 1.88 to 3.84 % | ff_hot to tt | met |
+| ramp_on_count | within 10 % | 1.95 to 3.84 % | ff_hot to tt | met |
 | ramp_no_off | no OFF event | 0 events | all | met |
 | static_power | at most 1.5 uW | 0.847 uW | tt | met |
 | loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
@@ -65,18 +69,20 @@ runs that `make check` repeats).
 | cc_pga_loop (CC-PGA configuration) | at least 45 deg | 66.1 deg (66.1 to 69.8), extracted | ff_hot | met |
 | loop_modulator | at least 45 deg | 78.9 deg (78.9 to 80.3) | ss_cold | met |
 | startup | at least 2 events | 4 to 6 events | all | met |
+| model_theta_on, model_theta_off | within 10 % | -2.04 to -0.60 % and -2.93 to -1.62 %, model | ss_hot | met |
+| model_sine_rate (stretch) | within 10 % | -2.74 %, model | tt | printed |
 | photodiode_dark (own) | at most 3 pA | 2.50 pA (1.98 to 2.50) | ss_hot | met |
 | comparator_release (own) | at most 0.33 us | 0.324 us (0.282 to 0.324) | ss_hot | met |
 | modulator_residue (own) | at most 1 % | 0.118 % (0.057 to 0.118) | ff_hot | met |
 | pga_reset_margin (own) | at least 1.3 | 2.06 (2.06 to 3.02) | ff_hot | met |
 | modulator_reset_delay (own) | at least 1.3 | 6.32 (6.32 to 55.4) | tt | met |
-| theta_high_symmetry (own) | 0.9 to 1.1 | 0.995 to 1.015 | ss_hot to ff_hot | met |
+| theta_high_symmetry (own) | 0.9 to 1.1 | 0.994 to 1.015 | ss_hot to ff_hot | met |
 | modulator_delta_on, modulator_delta_off (own) | 293 to 359 mV | 319 and 317 mV | tt | met |
 | modulator_dump_step (own) | within 5 mV | -6.18 to 13.0 mV | ff_hot to ss_hot | open |
 | modulator_dump_offset (own) | within 4 mV | -2.96 to -2.22 mV | ff_hot to ss_cold | met |
-| theta_high_quiet, theta_high_quiet_drift, theta_high_quiet_window (own) | 0 events, at most 33 mV, at least 100 us | 0 events, 2.47 to 3.43 mV, 182 to 201 us | all | met |
-| the same and the wrong-polarity and overlap rows in every mismatch sample (own) | as at the corners | 0 events, 0.4 to 17.1 mV and 129 to 225 us, no event of the wrong polarity and no overlap in the 28 samples that finish; 2 stop | tt | open |
-| step_decade_up, step_decade_down (own) | within 10 % | -32.1 to -28.6 % and -28.8 to -21.8 % | all | open |
+| theta_high_quiet, theta_high_quiet_drift, theta_high_quiet_window (own) | 0 events, at most 33 mV, at least 100 us | 0 events, 2.55 to 3.53 mV, 182 to 201 us | all | met |
+| the same and the wrong-polarity and overlap rows in every mismatch sample (own) | as at the corners | 0 events, 0.4 to 17.1 mV and 129 to 225 us, no event of the wrong polarity and no overlap in the 29 samples that finish; 1 stops | tt | open |
+| step_decade_up, step_decade_down (own) | within 10 % | -32.0 to -25.4 % and -31.8 to -25.9 % | all | open |
 | startup rows after a gain change and a reset (own) | at least 2 events, and no event from the reset to the next step | 2 to 4 events; 0 events | all | met |
 | overlap rows (own) | 0 | 0 | all | met |
 | wrong-polarity rows (own) | 0 | 0 | all | met |
@@ -84,11 +90,12 @@ runs that `make check` repeats).
 | flow_setup_slack | at least 0 ns | 0.914 ns | slow | met |
 | flow_hold_slack | at least 0 ns | 0.111 ns | fast | met |
 | flow_violations | 0 | 0 | | met |
-| model rows | see the limits file | not built yet | | open |
 
 The CC-PGA configuration also passes DRC (no violation), LVS (102 devices
 and 10 ports) and its planted layout fault, and it is signed off on its own
-(SIGNOFF PASS).
+(SIGNOFF PASS). The channel configuration ends SIGNOFF OPEN: 47 of its 58
+items are met, its two planted faults are caught, and the 11 open items are
+all in `signoff/pending`.
 
 The event benches run with a maximum step of 200 ns (175 ns in the start-up
 bench and 125 ns in the ramp bench), because with the kit's transistor model
@@ -98,10 +105,34 @@ timestep too small" says what was found and tried, including which step
 each bench needs to finish at every corner, and the CPU table in `doc/` has
 the time of every run.
 
+## The model
+
+`model/kasdel_channel.va` is a continuous-time Verilog-A view of the whole
+channel for OpenVAF (no event functions): the photoreceptor's volts per
+e-fold and its lag, the follower, the CC-PGA's gain, high-pass and output
+corner in both ranges, the modulator's gain and high-pass, Crst charged to
+the measured delta and emptied into the virtual ground, the comparators as
+slew-limited stages with hysteresis, and Delay1, Delay2, the request
+latches and the reset stretches as smooth states. `make model` compiles it
+into `build/kasdel_channel.osdi`. Its parameters are fitted at each corner:
+
+| Parameters | From |
+|---|---|
+| photoreceptor slope and lag, follower gain | `benches/model_front.sp`, DC sweep and .ac of the photoreceptor and follower |
+| CC-PGA gain in both ranges, high-pass and output corner | `benches/model_pga.sp`, .ac of the CC-PGA loaded by the modulator input |
+| modulator gain and high-pass, comparator trip points and delay | `benches/model_modulator.sp`, .ac and DC sweeps, and a short step of one comparator |
+| ON and OFF deltas, comparator release, Delay1, Delay2, reset stretches | the loop: the transistor theta run itself in `model`, and `benches/model_dumps.sp` in `model_sine` |
+
+The `model` bench (`benches/model_theta.tcl`) runs the transistor deck of
+`theta_high` first, fits the model, runs the model's own theta ramp and
+prints the model's theta against the transistors' at each corner. The
+`model_sine` bench (`benches/model_sine.tcl`) fits the model from block runs
+alone and counts its events for a 100 Hz sinusoid against 4Af/theta.
+
 ## Building and checking
 
 The project needs `signoff`, the sign-off command installed on every machine
-here, with ngspice 45, xschem, Verilator, Icarus Verilog,
+here, with ngspice 45, xschem, Verilator, Icarus Verilog, OpenVAF,
 OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad, yosys and KLayout)
 and the IHP SG13G2 kit under `$PDK_ROOT`. Two commands set up and check
 everything:
@@ -110,7 +141,8 @@ everything:
     make check
 
 `make` netlists the leaf cells from xschem, builds the acknowledge logic for
-ngspice's d_cosim with Verilator and runs the function bench at typical.
+ngspice's d_cosim with Verilator, compiles the channel model with OpenVAF and
+runs the function bench at typical.
 `make layout` draws the CC-PGA into `build/layout/cc_pga.gds` with KLayout
 and the kit's PCells. `make check` runs the tests of our measurement scripts
 (`tests/run.tcl`), then `signoff run signoff/cc_pga.toml` (DRC, LVS and
@@ -134,6 +166,10 @@ operating point at tt from which the `theta_high` bench starts its solver
 (half of its mismatch samples found none from a cold start). The committed
 file was written from the channel as it is now.
 
+`make plots RUN=<run folder>` redraws the datasheet's plots from the run
+folder of a whole signoff run (`build/signoff/kasdel` by default) with
+gnuplot, which CI does not need (`apt-get install gnuplot-nox`).
+
 `make crossed` runs each block's shortest bench at the corners that cross
 the locked ones (fast transistors at 3.0 V, slow with best-case passives and
 so on). It is not part of CI, and its last results are in
@@ -150,7 +186,8 @@ so on). It is not part of CI, and its last results are in
 | `signoff/` | channel configuration, the locked limits, the CC-PGA's own configuration and limits, and the pending list |
 | `corners/` | configuration of the crossed corners, run outside CI by `make crossed` |
 | `tests/` | tests of the measurement scripts, and the planted faults in `faults/` |
-| `doc/` | design review, CPU table, CC-PGA layout, crossed corners, design failure notes |
+| `model/` | Verilog-A model of the channel |
+| `doc/` | datasheet and its plot script, design review, CPU table, CC-PGA layout, crossed corners, design failure notes |
 
 ## Acknowledge logic flow
 
