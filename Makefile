@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 RTL := rtl/aer_ack_cosim.sv rtl/aer_ack.sv
 CONFIG := signoff/kasdel.toml
 
-.PHONY: all netlists cosim model function logic flow layout picture plots test check crossed nodeset clean
+.PHONY: all netlists cosim model function logic flow layout picture plots test check crossed nodeset model-records clean
 all: netlists cosim model function
 
 netlists: $(NETLISTS)
@@ -87,6 +87,15 @@ nodeset: netlists cosim model
 	# script below fails on its own if the run left no deck
 	-signoff sim $(CONFIG) theta_high --corner tt --samples 0 --out build/nodeset
 	tclsh benches/nodeset.tcl build/nodeset/spec/theta_high/tt benches/parts/theta_high_nodeset.inc
+
+# the model's long records (event rate against sinusoid frequency and
+# amplitude) at tt, outside CI; the results are kept in doc/model_records.rst
+model-records: netlists cosim model
+	rm -rf build/model_records
+	# sim exits 1 on a missed row; its run folder is the input, and the
+	# script fails on its own if the run left no fitted card
+	-signoff sim $(CONFIG) model_sine --corner tt --out build/model_records
+	tclsh benches/model_records.tcl build/model_records/spec/model_sine/tt build/model_records/records.txt
 
 clean:
 	rm -rf build

@@ -434,6 +434,7 @@ test nodeset_missing_file_fails {
 
 source [file join $here dump_fit_tests.tcl]
 source [file join $here model_tests.tcl]
+source [file join $here model_records_tests.tcl]
 
 # The reset deck's own .control block on synthetic waveforms: rst_pga falls
 # 76.8 us after the long reset, and vpga settles with a known time constant

@@ -128,6 +128,9 @@ The `model` bench (`benches/model_theta.tcl`) runs the transistor deck of
 prints the model's theta against the transistors' at each corner. The
 `model_sine` bench (`benches/model_sine.tcl`) fits the model from block runs
 alone and counts its events for a 100 Hz sinusoid against 4Af/theta.
+`make model-records` runs the longer records on the model, outside CI (a
+decade and more of sinusoid frequencies, and the event rate against
+amplitude); their results are in `doc/model_records.rst`.
 
 ## Building and checking
 
