@@ -442,7 +442,8 @@ proc model::fit {folder decks loop_folder} {
 # reads: its own lines, with the ramp include written out and one more save
 # before its tran line and the waveforms after it. Circuit, options, tran
 # line and stop time stay exactly those of the deck, so the step sequence
-# (and the theta it gives) does too.
+# (and the theta it gives) does too. OFF dumps in the last 10 us are not
+# judged, because the run ends before the line after them.
 proc model::transistor_deck {deck include} {
     set include_lines [split [string trimright [files::read_text $include] "\n"] "\n"]
     set trans [lsearch -all -regexp $include_lines {^\s*tran\s}]
@@ -466,7 +467,8 @@ proc model::transistor_deck {deck include} {
         "echo \"supply $&supply_level\" > dump.txt"
         "echo \"fit 2e-6 1.2e-6 1e-6\" >> dump.txt"
         "echo \"window on $&t_start $&t_peak\" >> dump.txt"
-        "echo \"window off $&t_peak $&t_stop\" >> dump.txt"
+        "let t_judged = t_stop - 10e-6"
+        "echo \"window off $&t_peak $&t_judged\" >> dump.txt"
     }
     set include_lines [concat [lrange $include_lines 0 [expr {$tran - 1}]] $added_before \
         [list [lindex $include_lines $tran]] $added_after [lrange $include_lines [expr {$tran + 1}] end]]

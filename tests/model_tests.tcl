@@ -443,7 +443,7 @@ test model_transistor_deck_known_answer {
         error "no dump.dat right after the tran line: [lindex $lines [expr {$tran + 1}]]"
     }
     # with the added lines taken out, the deck and its include are there line for line
-    set added [lsearch -all -regexp $lines {^(\+ v\(xrig|\+ v\(rst|\+ v\(xrig|save v\(xrig|wrdata (dump|timing)\.dat|let supply_level|echo ".*" >>? dump\.txt)}]
+    set added [lsearch -all -regexp $lines {^(\+ v\(xrig|\+ v\(rst|\+ v\(xrig|save v\(xrig|wrdata (dump|timing)\.dat|let (supply_level|t_judged)|echo ".*" >>? dump\.txt)}]
     set kept {}
     foreach line $lines index [lsearch -all $lines *] {
         if {$index ni $added} {
@@ -455,8 +455,11 @@ test model_transistor_deck_known_answer {
     if {$kept ne $expected} {
         error "kept:\n[join $kept \n]"
     }
-    if {[llength $added] != 14} {
-        error "added [llength $added] lines, expected 14"
+    if {[llength $added] != 15} {
+        error "added [llength $added] lines, expected 15"
+    }
+    if {[lsearch -exact $lines {echo "window off $&t_peak $&t_judged" >> dump.txt}] < 0} {
+        error "the OFF window does not end before the run"
     }
 }
 
