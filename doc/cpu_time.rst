@@ -1,15 +1,19 @@
 CPU time of the CI run
 ======================
 
-The table comes from one ``.ci/run`` of commit 92b8882 on a clean clone on
+The table comes from one ``.ci/run`` of commit aa12d7e on a clean clone on
 2026-12-21 on an 8-core machine with nothing else running, with the CC-PGA
-extracted from its layout. It took 20 min 40 s of wall time and 148.8
+extracted from its layout. It took 27 min 17 s of wall time and 177.8
 CPU-minutes (``time`` around the whole run, user and system, the build, the
-tests, the CC-PGA's own configuration and the flow included). signoff does
-not report the CPU time of each run, so the time of a run below is the wall
-time between its deck and its last output file. Each run is one ngspice
-thread, and with eight at once the wall time is close to the CPU time: the
-run times below add up to 146 minutes.
+tests, the CC-PGA's own configuration, the flow and the three planted
+faults included). The run of commit 92b8882 just before it, the same
+benches without the third fault, took 20 min 40 s and 148.8 CPU-minutes,
+and every run below took 25 to 40 % longer in the later run for the same
+work (the figures and step counts are the same), so the machine's speed
+moves these times by that much. signoff does not report the CPU time of
+each run, so the time of a run below is the wall time between its deck and
+its last output file. Each run is one ngspice thread, and with eight at once
+the wall time is close to the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -20,51 +24,56 @@ run times below add up to 146 minutes.
      - How the runs ended
    * - theta_high
      - 4 + 1 at 180 mV + 30 samples
-     - 85, 77, 98, 94; 3,220 s for the 30 samples, 91 to 124 s for those
-       that finished
+     - 114, 114, 135, 143; 112 at 180 mV; 3,192 s for the 30 samples, 92
+       to 135 s for those that finished
      - finished, except sample 23, which stopped with "timestep too small"
        at 0.56 ms
    * - theta_wide
      - 4
-     - 87, 108, 97, 98
+     - 124, 149, 137, 142
      - finished
    * - ramp
      - 4
-     - 346, 418, 341, 342
+     - 393, 467, 411, 394
      - finished (125 ns maximum step)
    * - startup
      - 4
-     - 309, 294, 315, 306
+     - 344, 342, 388, 360
      - finished (175 ns maximum step)
    * - step_decade
      - 4
-     - 210, 261, 229, 207
+     - 269, 331, 278, 259
      - finished
    * - model (transistor theta run, block runs and the model)
      - 4
-     - 102, 95, 115, 116
+     - 142, 121, 147, 150
      - finished
    * - model_sine
      - 1
-     - 87
+     - 111
      - finished
    * - modulator_step
      - 4
-     - 72, 96, 69, 76
+     - 91, 121, 74, 87
      - finished
    * - function
      - 4
-     - 44, 51, 47, 47
+     - 63, 67, 60, 64
      - finished
    * - pga_reset
      - 4
-     - 20, 20, 18, 20
+     - 25, 33, 28, 26
      - finished
    * - power, noise, dark and the three loop benches
      - 1 or 4 each
-     - 6 at most
+     - 8 at most
      - finished
-   * - CC-PGA configuration (DRC, LVS, extraction, ``loop_pga``)
+   * - planted faults (the model bench at four corners under the model
+       fault, ``loop_photoreceptor`` at four corners, the logic bench)
+     - 9
+     - 241 s of wall time in all
+     - each fault caught
+   * - CC-PGA configuration (DRC, LVS, extraction, ``loop_pga``, its fault)
      - 1 + 4
      - about 30 s in all
      - finished
@@ -94,9 +103,11 @@ So the benches now send fewer events:
 
 The ``model`` bench takes its deltas and handshake timing from its own
 transistor theta run, which is the run it is compared with, so it adds no
-loop run of its own. The whole run is now under the 183 CPU-minutes, and it
-is still over the plan's 120, because an event costs about four times the
-150 time points the plan assumed.
+loop run of its own. The planted model fault reruns that bench at the four
+corners. The whole run is now under the 183 CPU-minutes, with little to
+spare in the slower of the two runs, and it is still over the plan's 120,
+because an event costs about four times the 150 time points the plan
+assumed.
 
 The ``logic`` and ``flow`` benches run inside the same signoff run. Alone,
 with ``signoff sim`` on an earlier tree, ``logic`` took a few seconds and

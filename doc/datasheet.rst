@@ -91,7 +91,8 @@ Performance
 
 All figures in this section come from the whole ``signoff run
 signoff/kasdel.toml`` inside the clean-clone ``.ci/run`` of commit 92b8882
-on 2026-12-21 (called "the CI run" below). Units are those of the limit
+on 2026-12-21 (called "the CI run" below); the CI run of the later commit
+aa12d7e gave the same figures. Units are those of the limit
 column. For the model rows the figure is the model's theta minus the
 transistors' theta, in percent of the latter, both from the same bench run at
 that corner.

@@ -5,7 +5,7 @@ The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
 it. "Result" gives the figures of the whole ``signoff run`` in the CI run
-of commit 92b8882 on 2026-12-21, with the CC-PGA extracted from its layout
+of commit aa12d7e on 2026-12-21, with the CC-PGA extracted from its layout
 and the other cells as schematic netlists, unless the row names another run.
 
 .. list-table::
@@ -227,8 +227,8 @@ and the other cells as schematic netlists, unless the row names another run.
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 341 to 418 s, over the plan's budget (listed as
-       ``cpu_budget``); the whole run 148.8 CPU-minutes
+     - ``ramp`` takes 393 to 467 s, over the plan's budget (listed as
+       ``cpu_budget``); the whole run 177.8 CPU-minutes
    * - 26
      - The dump leaves charge on the virtual ground. Each ON dump moved vdm
        by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump

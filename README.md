@@ -44,11 +44,13 @@ are not drawn yet and run as schematic netlists with estimated wire loads.
 channel figure comes from that mix, and "model" the rows that judge the
 Verilog-A model (`model/kasdel_channel.va`). The limits are the
 specification's, and every open item stands in `signoff/pending` with its
-reason. All figures below come from one `.ci/run` of commit 92b8882 on a
+reason. All figures below come from one `.ci/run` of commit aa12d7e on a
 clean clone on 2026-12-21, whose last steps are the whole
 `signoff run signoff/cc_pga.toml` and `signoff run signoff/kasdel.toml` (the
-runs that `make check` repeats). It took 20 min 40 s and 148.8 CPU-minutes on
-8 cores (`doc/cpu_time.rst`).
+runs that `make check` repeats). It took 27 min 17 s and 177.8 CPU-minutes on
+8 cores (`doc/cpu_time.rst`). The run of commit 92b8882 before it, without the
+third planted fault, gave the same figures in 20 min 40 s and 148.8
+CPU-minutes.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -94,8 +96,14 @@ runs that `make check` repeats). It took 20 min 40 s and 148.8 CPU-minutes on
 The CC-PGA configuration also passes DRC (no violation), LVS (102 devices
 and 10 ports) and its planted layout fault, and it is signed off on its own
 (SIGNOFF PASS). The channel configuration ends SIGNOFF OPEN: 47 of its 58
-items are met, its two planted faults are caught, and the 11 open items are
-all in `signoff/pending`.
+items are met, its three planted faults are caught, and the 11 open items
+are all in `signoff/pending`. The faults, patches in `tests/faults/` that
+signoff applies to a copy, are the photoreceptor's damping capacitor left
+out (caught by `loop_photoreceptor`), the wire load of vdm tied to the
+modulator's virtual ground, which shrinks the delta and the modulator's gain
+alike so that only the model moves against the transistors (caught by
+`model_theta_on`), and an acknowledge released too early in `aer_ack`
+(caught by `logic_failures`).
 
 The event benches run with a maximum step of 200 ns (175 ns in the start-up
 bench and 125 ns in the ramp bench), because with the kit's transistor model
