@@ -10,7 +10,9 @@ faults included). The run of commit 92b8882 just before it, the same
 benches without the third fault, took 20 min 40 s and 148.8 CPU-minutes,
 and every run below took 25 to 40 % longer in the later run for the same
 work (the figures and step counts are the same), so the machine's speed
-moves these times by that much. signoff does not report the CPU time of
+moves these times by that much. A third run, of commit 97f08be, which
+changed only documents, gave the same figures again and took 30 min 9 s and
+194.0 CPU-minutes, over the 183 that CI must not pass. signoff does not report the CPU time of
 each run, so the time of a run below is the wall time between its deck and
 its last output file. Each run is one ngspice thread, and with eight at once
 the wall time is close to the CPU time.
@@ -104,10 +106,11 @@ So the benches now send fewer events:
 The ``model`` bench takes its deltas and handshake timing from its own
 transistor theta run, which is the run it is compared with, so it adds no
 loop run of its own. The planted model fault reruns that bench at the four
-corners. The whole run is now under the 183 CPU-minutes, with little to
-spare in the slower of the two runs, and it is still over the plan's 120,
-because an event costs about four times the 150 time points the plan
-assumed.
+corners. Without the model and its fault the whole run is well under the
+183 CPU-minutes (148.8 with the model benches but not the fault). With them
+it took 177.8 and 194.0 CPU-minutes in two runs of the same work, so it is
+not reliably under 183, and it is still over the plan's 120, because an
+event costs about four times the 150 time points the plan assumed.
 
 The ``logic`` and ``flow`` benches run inside the same signoff run. Alone,
 with ``signoff sim`` on an earlier tree, ``logic`` took a few seconds and

@@ -50,7 +50,9 @@ clean clone on 2026-12-21, whose last steps are the whole
 runs that `make check` repeats). It took 27 min 17 s and 177.8 CPU-minutes on
 8 cores (`doc/cpu_time.rst`). The run of commit 92b8882 before it, without the
 third planted fault, gave the same figures in 20 min 40 s and 148.8
-CPU-minutes.
+CPU-minutes, and the run of the next commit, 97f08be (documents only), gave
+them again in 30 min 9 s and 194.0 CPU-minutes, over the 183 that CI must
+stay under.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
