@@ -228,7 +228,7 @@ and the other cells as schematic netlists, unless the row names another run.
      - As in 17.
      - the CPU table ("CPU time of the CI run")
      - ``ramp`` takes 393 to 467 s, over the plan's budget (listed as
-       ``cpu_budget``); the whole run 177.8 CPU-minutes
+       ``cpu_budget``); the whole run 177.8 and 194.0 CPU-minutes in two runs
    * - 26
      - The dump leaves charge on the virtual ground. Each ON dump moved vdm
        by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump
