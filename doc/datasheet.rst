@@ -320,7 +320,8 @@ extracted). The bench is not part of the CI run because no row uses it.
      - +0.012
      - -3.26
      - -13.8
-   * - Background event rate (events/s), drift over one delta
+   * - Background event rate (events/s), drift over vtheta (326 mV), which
+       stands for the loop's delta (within 3 % of it at tt)
      - 0.06
      - 0.04
      - 10.0
