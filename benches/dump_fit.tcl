@@ -7,6 +7,8 @@
 #   fit LENGTH SETTLE GUARD  seconds of each line fit, the wait after a switch
 #                            opens, and the gap left before a dump starts
 #   window on|off T0 T1      dumps of that polarity starting between T0 and T1
+#   wrong on|off T0 T1       optional: dumps of that polarity starting between
+#                            T0 and T1 are counted as wrong (wrong_dumps)
 # A dump is a phi_s pulse, and its polarity is the comparator that is high
 # when phi_s rises.  Figures are printed as "NAME = value".
 
@@ -26,38 +28,16 @@ proc dump_fit::number {value what} {
 
 proc dump_fit::read_waveforms {path} {
     variable signals
-    set width [expr {2 * [llength $signals]}]
-    set times {}
+    set read [files::read_wrdata $path [llength $signals]]
     set columns [dict create]
-    foreach name $signals {
-        dict set columns $name {}
+    foreach name $signals values [lrange $read 1 end] {
+        dict set columns $name $values
     }
-    set row 0
-    foreach line [split [files::read_text $path] "\n"] {
-        incr row
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $row: expected $width columns, got [llength $fields]"
-        }
-        foreach value $fields {
-            number $value "$path line $row:"
-        }
-        lappend times [lindex $fields 0]
-        foreach name $signals {time value} $fields {
-            dict lappend columns $name $value
-        }
-    }
-    if {[llength $times] < 2} {
-        error "$path holds no waveform"
-    }
-    return [list $times $columns]
+    return [list [lindex $read 0] $columns]
 }
 
 proc dump_fit::read_recipe {path} {
-    set recipe [dict create windows {}]
+    set recipe [dict create windows {} wrong {}]
     set row 0
     foreach line [split [files::read_text $path] "\n"] {
         incr row
@@ -89,9 +69,10 @@ proc dump_fit::read_recipe {path} {
                 dict set recipe settle $settle
                 dict set recipe guard $guard
             }
-            window {
+            window - wrong {
+                set kind [lindex $fields 0]
                 if {[llength $rest] != 3} {
-                    error "$where: window takes on|off T0 T1"
+                    error "$where: $kind takes on|off T0 T1"
                 }
                 lassign $rest polarity start stop
                 if {$polarity ni {on off}} {
@@ -99,7 +80,10 @@ proc dump_fit::read_recipe {path} {
                 }
                 number $start $where
                 number $stop $where
-                dict lappend recipe windows [list $polarity $start $stop]
+                if {$stop <= $start} {
+                    error "$where: $kind ends before it starts"
+                }
+                dict lappend recipe [expr {$kind eq "window" ? "windows" : "wrong"}] [list $polarity $start $stop]
             }
             default {
                 error "$where: unknown line '[lindex $fields 0]'"
@@ -299,6 +283,8 @@ proc dump_fit::analyse {times columns recipe} {
     # dumps
     set windows [dict get $recipe windows]
     set results [dict create on {} off {}]
+    set wrong_windows [dict get $recipe wrong]
+    set wrong 0
     set boundary [expr {$release + $settle}]
     foreach rise $rises {
         if {$rise < $release} {
@@ -312,6 +298,9 @@ proc dump_fit::analyse {times columns recipe} {
             error "$where: both comparators are high"
         }
         set polarity [expr {$on_high ? "on" : ($off_high ? "off" : "")}]
+        if {$polarity ne "" && [in_window $wrong_windows $polarity $rise]} {
+            incr wrong
+        }
         set judged [expr {$polarity ne "" && [in_window $windows $polarity $rise]}]
         if {!$judged} {
             if {$fall ne ""} {
@@ -386,6 +375,9 @@ proc dump_fit::analyse {times columns recipe} {
     lappend figures [list reset_step_mv [expr {1e3 * $reset_step}]]
     lappend figures [list dumps_on [llength [dict get $results on]]]
     lappend figures [list dumps_off [llength [dict get $results off]]]
+    if {[llength $wrong_windows] > 0} {
+        lappend figures [list wrong_dumps $wrong]
+    }
     return $figures
 }
 

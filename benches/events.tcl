@@ -23,32 +23,9 @@ proc events::read_words {path} {
     return [split [files::read_text $path] "\n"]
 }
 
+# time, on and off from events.dat
 proc events::read_waveforms {path} {
-    set times {}
-    set on {}
-    set off {}
-    set row 0
-    foreach line [read_words $path] {
-        incr row
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "$path line $row: expected 4 columns, got [llength $fields]"
-        }
-        foreach value $fields {
-            if {![string is double -strict $value]} {
-                error "$path line $row: not a number: $value"
-            }
-        }
-        lappend times [lindex $fields 0]
-        lappend on [lindex $fields 1]
-        lappend off [lindex $fields 3]
-    }
-    if {[llength $times] < 2} {
-        error "$path holds no waveform"
-    }
+    lassign [files::read_wrdata $path 2] times on off
     return [list $times $on $off]
 }
 

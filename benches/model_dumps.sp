@@ -95,6 +95,12 @@ echo "supply $&supply_level" > dump.txt
 echo "fit 2e-6 1.2e-6 1e-6" >> dump.txt
 echo "window on $&t_release $&on_stop" >> dump.txt
 echo "window off $&on_stop $&off_stop" >> dump.txt
+* wrong polarity, which the fit refuses: any OFF dump while the input rises,
+* and ON dumps from 10 us after it turns, past the loop's lag (the last ON
+* dump came 6.6 us after the turn at tt in the CI run of 2026-12-21)
+let wrong_on_start = on_stop + 10u
+echo "wrong off $&t_release $&on_stop" >> dump.txt
+echo "wrong on $&wrong_on_start $&off_stop" >> dump.txt
 
 * A batch run stopped by its condition ends in an error about an empty
 * netlist unless it quits here.

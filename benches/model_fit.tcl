@@ -16,38 +16,10 @@ namespace eval model {
     variable fatal {(?i)^\s*(error|fatal)(:| on line)|timestep too small|simulation\(s\) aborted|transient op|no such vector|undefined parameter|unable to open}
 }
 
-# Columns of a wrdata file, which repeats the scale before every vector: the
-# scale and then each vector, as lists
+# Columns of a wrdata file: the scale and then each vector, as lists, from
+# at least three rows
 proc model::read_columns {path vectors} {
-    set width [expr {2 * $vectors}]
-    set columns [lrepeat [expr {$vectors + 1}] {}]
-    set row 0
-    foreach line [split [files::read_text $path] "\n"] {
-        incr row
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $row: expected $width columns, got [llength $fields]"
-        }
-        # Tcl reads nan and inf as numbers, and both hold an n
-        foreach value $fields {
-            if {![string is double -strict $value] || [string match -nocase "*n*" $value]} {
-                error "$path line $row: not a number: $value"
-            }
-        }
-        set index 0
-        lset columns 0 end+1 [lindex $fields 0]
-        foreach {scale value} $fields {
-            incr index
-            lset columns $index end+1 $value
-        }
-    }
-    if {[llength [lindex $columns 0]] < 3} {
-        error "$path holds no data"
-    }
-    return $columns
+    return [files::read_wrdata $path $vectors 3]
 }
 
 # Numeric .param values of a deck or include file, as a dict; an expression
@@ -362,6 +334,9 @@ proc model::loop_parameters {folder} {
     set dumps [dict create]
     foreach pair [dump_fit::run $folder] {
         dict set dumps {*}$pair
+    }
+    if {[dict exists $dumps wrong_dumps] && [dict get $dumps wrong_dumps] != 0} {
+        error "[file join $folder dump.dat]: [dict get $dumps wrong_dumps] dumps of the wrong polarity"
     }
     set timing [handshake [read_columns [file join $folder timing.dat] 11] $supply]
     # dump_fit prints the residue to 6 digits, so a floor keeps the log finite

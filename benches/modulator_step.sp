@@ -101,5 +101,11 @@ echo "supply $&supply_level" > dump.txt
 echo "fit 2e-6 1.2e-6 1e-6" >> dump.txt
 echo "window on $&on_start $&on_stop" >> dump.txt
 echo "window off $&off_start $&off_stop" >> dump.txt
+* wrong polarity: any OFF dump while the input rises, and ON dumps from
+* 10 us after it turns, past the loop's lag (the last ON dump came 1.6 to
+* 6.4 us after the turn at the four corners in the CI run of 2026-12-21)
+let wrong_on_start = off_start + 10u
+echo "wrong off $&on_start $&on_stop" >> dump.txt
+echo "wrong on $&wrong_on_start $&off_stop" >> dump.txt
 .endc
 .end

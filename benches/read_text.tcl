@@ -12,6 +12,42 @@ proc files::read_text {path} {
     return $text
 }
 
+# Columns of an ngspice wrdata file, which repeats the scale before every
+# vector: the scale and then each vector, as lists.  Every row must hold two
+# fields for each vector and each field a finite number; the file must hold
+# at least `least` rows.
+proc files::read_wrdata {path vectors {least 2}} {
+    set width [expr {2 * $vectors}]
+    set columns [lrepeat [expr {$vectors + 1}] {}]
+    set row 0
+    foreach line [split [read_text $path] "\n"] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path line $row: expected $width columns, got [llength $fields]"
+        }
+        # Tcl reads nan and inf as numbers, and both hold an n
+        foreach value $fields {
+            if {![string is double -strict $value] || [string match -nocase "*n*" $value]} {
+                error "$path line $row: not a number: $value"
+            }
+        }
+        set index 0
+        lset columns 0 end+1 [lindex $fields 0]
+        foreach {scale value} $fields {
+            incr index
+            lset columns $index end+1 $value
+        }
+    }
+    if {[llength [lindex $columns 0]] < $least} {
+        error "$path holds no data"
+    }
+    return $columns
+}
+
 # Command line of a post script: the run folder from the argument or
 # $SIGNOFF_DIR, and the figures that run_proc returns as "NAME = value"
 proc files::post_main {script argv run_proc} {

@@ -224,6 +224,58 @@ test dump_fit_windows_pick_polarity {
     near [dict get $figures dumps_off] 3 0
 }
 
+# dumps of one polarity where only the other belongs, in both directions
+proc dump_case::add_wrong {folder lines} {
+    set handle [open [file join $folder dump.txt] a]
+    puts -nonewline $handle $lines
+    close $handle
+}
+
+test dump_fit_wrong_dumps_known_answer {
+    set wrong_lines "wrong off 0 45e-6\nwrong on 55e-6 90e-6\n"
+    # an ON dump while OFF belongs
+    set folder [scratch]
+    set dumps [dump_case::mixed]
+    lappend dumps [dump_case::dump on 80e-6]
+    dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
+    dump_case::add_wrong $folder $wrong_lines
+    set figures [dump_case::figures $folder]
+    near [dict get $figures wrong_dumps] 1 0
+    near [dict get $figures dumps_on] 3 0
+    # an OFF dump while ON belongs, and then both
+    set folder [scratch]
+    set dumps [linsert [dump_case::mixed] 0 [dump_case::dump off 10e-6]]
+    dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
+    dump_case::add_wrong $folder $wrong_lines
+    near [dict get [dump_case::figures $folder] wrong_dumps] 1 0
+    lappend dumps [dump_case::dump on 80e-6]
+    dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
+    dump_case::add_wrong $folder $wrong_lines
+    near [dict get [dump_case::figures $folder] wrong_dumps] 2 0
+    # the ON dump inside the lag guard after the turn is not counted
+    dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
+    dump_case::add_wrong $folder "wrong off 0 45e-6\nwrong on 85e-6 90e-6\n"
+    near [dict get [dump_case::figures $folder] wrong_dumps] 1 0
+    # a deck that asks for no wrong windows gets no figure, not a zero
+    dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
+    if {[dict exists [dump_case::figures $folder] wrong_dumps]} {
+        error "wrong_dumps printed without wrong windows"
+    }
+}
+
+test dump_fit_garbled_wrong_window_fails {
+    set folder [scratch]
+    dump_case::write_run $folder [dump_case::mixed]
+    dump_case::add_wrong $folder "wrong up 0 1\n"
+    must_fail {dump_fit::run $folder} "*polarity must be on or off, not 'up'"
+    dump_case::write_run $folder [dump_case::mixed]
+    dump_case::add_wrong $folder "wrong on 1e-5 0\n"
+    must_fail {dump_fit::run $folder} "*wrong ends before it starts"
+    dump_case::write_run $folder [dump_case::mixed]
+    dump_case::add_wrong $folder "wrong on 0\n"
+    must_fail {dump_fit::run $folder} "*wrong takes on|off T0 T1"
+}
+
 test dump_fit_too_few_dumps_fails {
     set folder [scratch]
     dump_case::write_run $folder [dump_case::mixed] windows {{on 0 35e-6} {off 45e-6 90e-6}}
@@ -282,6 +334,16 @@ test dump_fit_garbled_waveform_fails {
     must_fail {dump_fit::run $folder} "*not a number*"
 }
 
+test dump_fit_infinite_value_fails {
+    set folder [scratch]
+    dump_case::write_run $folder [dump_case::mixed]
+    set path [file join $folder dump.dat]
+    set lines [split [string trimright [files::read_text $path] \n] \n]
+    lset lines 10 [lreplace [lindex $lines 10] 3 3 -inf]
+    write $path "[join $lines \n]\n"
+    must_fail {dump_fit::run $folder} "*line 11: not a number: -inf"
+}
+
 test dump_fit_short_row_fails {
     set folder [scratch]
     dump_case::write_run $folder [dump_case::mixed]
@@ -310,11 +372,6 @@ test dump_fit_garbled_recipe_fails {
 # run as signoff runs it, where nothing was written, it must exit non-zero
 test dump_fit_script_exits_nonzero {
     set folder [scratch]
-    set status [catch {exec tclsh [file join $::root benches dump_fit.tcl] $folder 2>@1} output]
-    if {$status == 0} {
-        error "exited 0 with: $output"
-    }
-    if {![string match "dump_fit.tcl: cannot read*" $output]} {
-        error "failed for another reason: $output"
-    }
+    script_must_fail [list tclsh [file join $::root benches dump_fit.tcl] $folder] \
+        "dump_fit.tcl: cannot read*" "* = *"
 }

@@ -157,13 +157,8 @@ test records_spiceinit_must_load_the_model {
 # and write no records
 test records_script_without_card_exits_nonzero {
     set folder [scratch]
-    set status [catch {exec tclsh [file join $::root benches model_records.tcl] $folder 2>@1} output]
-    if {$status == 0} {
-        error "exited 0 with: $output"
-    }
-    if {![string match "model_records.tcl: *holds no fitted card*" $output]} {
-        error "failed for another reason: $output"
-    }
+    script_must_fail [list tclsh [file join $::root benches model_records.tcl] $folder] \
+        "model_records.tcl: *holds no fitted card*"
     if {[file exists [file join $folder records.txt]]} {
         error "records.txt written"
     }

@@ -233,19 +233,29 @@ test model_handshake_missing_events_fail {
     must_fail {model::handshake [lreplace $columns 1 1 $flat] 3.3} "no cmp_on rise before*"
 }
 
-test model_comparator_delay_known_answer {
+# A comparator's overdrive stepping from -20 mV to +10 mV at 2 us and its
+# output rising to supply at trip, in 10 ns steps to 8 us: times, overdrive,
+# output
+proc model_case_step {supply trip} {
     set times {}
     set overdrive {}
     set output {}
-    for {set index 0} {$index <= 400} {incr index} {
-        set time [expr {$index * 0.1e-6}]
+    for {set index 0} {$index <= 800} {incr index} {
+        set time [expr {$index * 10e-9}]
         lappend times $time
-        lappend overdrive [expr {$time < 20e-6 ? -0.02 : 0.01}]
-        lappend output [expr {$time < 20.85e-6 ? 0.0 : 3.3}]
+        lappend overdrive [expr {$time < 2e-6 ? -0.02 : 0.01}]
+        lappend output [expr {$time < $trip ? 0.0 : $supply}]
     }
-    near [model::comparator_delay [list $times $overdrive $output] 3.3] 0.85e-6 0.11e-6
-    must_fail {model::comparator_delay [list $times $overdrive [lrepeat 401 0.0]] 3.3} "*never trips*"
-    must_fail {model::comparator_delay [list $times [lrepeat 401 -0.02] $output] 3.3} "*never crosses*"
+    return [list $times $overdrive $output]
+}
+
+test model_comparator_delay_known_answer {
+    lassign [model_case_step 3.3 2.85e-6] times overdrive output
+    near [model::comparator_delay [list $times $overdrive $output] 3.3] 0.85e-6 0.011e-6
+    lassign [model_case_step 3.0 3.25e-6] times overdrive output
+    near [model::comparator_delay [list $times $overdrive $output] 3.0] 1.25e-6 0.011e-6
+    must_fail {model::comparator_delay [list $times $overdrive [lrepeat 801 0.0]] 3.3} "*never trips*"
+    must_fail {model::comparator_delay [list $times [lrepeat 801 -0.02] $output] 3.3} "*never crosses*"
 }
 
 test model_signs {
@@ -325,15 +335,7 @@ test model_fit_missing_files_fail {
 
 # delay.dat of a comparator that trips 0.85 us after its step at 2 us
 proc model_case_delay {path supply {trip 2.85e-6}} {
-    set times {}
-    set overdrive {}
-    set output {}
-    for {set index 0} {$index <= 800} {incr index} {
-        set time [expr {$index * 10e-9}]
-        lappend times $time
-        lappend overdrive [expr {$time < 2e-6 ? -0.02 : 0.01}]
-        lappend output [expr {$time < $trip ? 0.0 : $supply}]
-    }
+    lassign [model_case_step $supply $trip] times overdrive output
     model_case_write $path $times [list $overdrive $output [lrepeat 801 $supply]]
 }
 
@@ -412,6 +414,15 @@ test model_loop_bad_input_fails {
     set folder [scratch]
     model_case_loop $folder [lrange [dump_case::mixed] 0 4]
     must_fail {model::loop_parameters $folder} "found 2 OFF dumps*"
+    # a wrong-polarity dump in the loop run voids the fit; none passes
+    set folder [scratch]
+    model_case_loop $folder [dump_case::mixed]
+    dump_case::add_wrong $folder "wrong off 0 45e-6\n"
+    model::loop_parameters $folder
+    set folder [scratch]
+    model_case_loop $folder [linsert [dump_case::mixed] 0 [dump_case::dump off 10e-6]]
+    dump_case::add_wrong $folder "wrong off 0 45e-6\n"
+    must_fail {model::loop_parameters $folder} "*dump.dat: 1 dumps of the wrong polarity"
 }
 
 test model_parameters_merge_blocks_and_loop {
@@ -507,10 +518,7 @@ test model_run_reaches_its_stop {
 # started by hand, where no signoff run has set its folder, the bench must exit non-zero
 test model_scripts_exit_nonzero_outside_signoff {
     foreach script {model_theta.tcl model_sine.tcl} {
-        set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
-            tclsh [file join $::root benches $script] 2>@1} output]
-        if {$status == 0 || ![string match "$script: *" $output] || [string match "* = *" $output]} {
-            error "$script: $output"
-        }
+        script_must_fail [list env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
+            tclsh [file join $::root benches $script]] "$script: *" "* = *"
     }
 }

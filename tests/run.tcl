@@ -89,6 +89,21 @@ proc must_fail {script pattern} {
     }
 }
 
+# A command line that must exit non-zero with output matching pattern and,
+# where forbidden is given, no output matching it (a figure printed anyway)
+proc script_must_fail {command pattern {forbidden ""}} {
+    set status [catch {exec {*}$command 2>@1} output]
+    if {$status == 0} {
+        error "exited 0 with: $output"
+    }
+    if {![string match $pattern $output]} {
+        error "failed for another reason: $output"
+    }
+    if {$forbidden ne "" && [string match $forbidden $output]} {
+        error "printed a figure anyway: $output"
+    }
+}
+
 proc test {name body} {
     if {[catch {uplevel 1 $body} message]} {
         if {$name in $::known} {
@@ -232,6 +247,17 @@ test garbled_waveform_fails {
     must_fail {events::run $folder} "*not a number*"
 }
 
+test nan_in_waveform_fails {
+    set folder [scratch]
+    waveform $folder {{2e-3 3e-3}} {}
+    set path [file join $folder events.dat]
+    set lines [split [string trimright [files::read_text $path] \n] \n]
+    lset lines 5 [lreplace [lindex $lines 5] 1 1 nan]
+    write $path "[join $lines \n]\n"
+    write [file join $folder measure.txt] "threshold 1.65\ncount on_events on 0 1\n"
+    must_fail {events::run $folder} "*line 6: not a number: nan"
+}
+
 test too_few_events_fails {
     set folder [scratch]
     waveform $folder [growing_pulses 1.005e-3 2 1e-3] {}
@@ -305,13 +331,11 @@ test logic_script_exits_nonzero {
     set folder [scratch]
     set start [pwd]
     cd $folder
-    set status [catch {exec tclsh [file join $::root rtl run_logic.tcl] 2>@1} output]
+    set status [catch {script_must_fail [list tclsh [file join $::root rtl run_logic.tcl]] \
+        "run_logic.tcl: iverilog exited with *" "*checks =*"} message]
     cd $start
-    if {$status == 0} {
-        error "exited 0 with: $output"
-    }
-    if {![string match "run_logic.tcl: iverilog exited with *" $output] || [string match "*checks =*" $output]} {
-        error "failed for another reason: $output"
+    if {$status} {
+        error $message
     }
 }
 
