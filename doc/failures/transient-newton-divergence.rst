@@ -167,6 +167,42 @@ back. With 1.5 ms it finished at all four corners with the same event
 counts as before. The start-up row itself names 5 ms of settling, though,
 so the bench keeps 5 ms, with which it finished at every corner.
 
+7. Shorter contrast-threshold ramps again, at the same rate of about
+   0.136 per ms, to cut CPU time (the whole CI run took 177.8 to 194.0
+   CPU-minutes against the 183 it must not pass): 0.064 each way over
+   0.47 ms, which leaves at least 4 events in each ramp at every corner and
+   in every sample of the run before (``signoff sim theta_high theta_wide
+   model``, tree of 2026-12-21 with the shared wrdata reader). All 30
+   samples finished for the first time (sigma/mean 0.0157 ON and 0.0175
+   OFF, met), and the 180 mV case, but the typical run stopped at 0.418 ms,
+   at its second ON event, and with it the model bench at tt. The wide-range
+   ramps of 0.46 each way over 0.46 ms finished at every corner.
+8. Four other spans at the same rate, each in a copy of the tree, first at
+   the four corners and the 180 mV case (``signoff sim theta_high
+   --samples 0``), then with the 30 samples at tt (same day). Every one
+   finished at the four corners and at 180 mV; the samples that stopped
+   were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Span, ramp
+        - Samples that stopped
+      * - 0.063 over 0.463 ms
+        - 2, 17, 30
+      * - 0.0645 over 0.473 ms
+        - 8, 11, 21
+      * - 0.065 over 0.477 ms
+        - 1, 4, 5, 24
+      * - 0.066 over 0.485 ms
+        - 28, at 0.49 ms
+
+   The bench keeps 0.066 over 0.485 ms, with which every locked corner
+   finishes and 29 of the 30 samples (sigma/mean 0.016 ON and 0.017 OFF
+   over them). Its runs have 5 to 13 % fewer time points than those of
+   attempt 5 (12 % over the typical run and the samples that finished in
+   both).
+
 Which samples stop changes with every change to a deck, and no setting
-found so far gets all 30 through. The spread rows stay pending with the
-figures of the samples that finish.
+found so far gets all 30 through together with the typical run. The spread
+rows stay pending with the figures of the samples that finish.
