@@ -34,11 +34,13 @@ shell ln -sf $ROOT/build/aer_ack.so aer_ack.so
 save v(req_on_n) v(req_off_n)
 * The kit's transistor model has no Newton limiting, so a trip or a delay end
 * that falls inside a long step can send the iteration astray for good. A
-* maximum step of 200 ns keeps most of them inside a short step; this bench,
+* maximum step of 200 ns keeps most of them inside a short step. This bench,
 * with an event every 20 us in its linear ramp, stopped at tt with 200 ns,
-* and with 150 ns and 175 ns once the deltas were repaired, and runs with
-* 125 ns.
-tran 100n $&t_stop 0 125n
+* and with 150 ns and 175 ns once the deltas were repaired, and ran with
+* 125 ns. With its shorter theta ramp and the repaired handshake, 175 ns
+* stopped at tt again (0.81 ms) and 200 ns finished at all four corners with
+* the figures of the 125 ns runs (2026-12-21), so it runs with 200 ns.
+tran 100n $&t_stop 0 200n
 wrdata events.dat v(req_on_n) v(req_off_n)
 
 echo "threshold $&threshold" > measure.txt

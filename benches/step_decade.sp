@@ -11,9 +11,11 @@ Kasdel decade steps: 1 nA to 10 nA and back, wide range, against theta of the sa
 .param t_low = {t_peak + t_ramp}
 .param t_up = {t_low + 100u}
 * Every event of a step came within 35 us of it at the four corners, so
-* 0.5 ms after each step leaves room for a slope-limited front end.
-.param t_down = {t_up + 0.5m}
-.param t_stop = {t_down + 0.5m}
+* 0.3 ms after each step leaves room for a slope-limited front end, whose
+* events would spread over about 80 us (one delta per event cycle of 2 to
+* 3 us, design failure note "Decade light step loses events").
+.param t_down = {t_up + 0.3m}
+.param t_stop = {t_down + 0.3m}
 .param rate = {span / t_ramp}
 .csparam threshold = {vdd / 2}
 .csparam rate = {rate}

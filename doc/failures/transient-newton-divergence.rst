@@ -203,6 +203,17 @@ so the bench keeps 5 ms, with which it finished at every corner.
    attempt 5 (12 % over the typical run and the samples that finished in
    both).
 
+9. ``ramp`` with a longer maximum step, to cut CPU time, since its quiet
+   stretches at 125 ns held over half of its time points (``signoff sim
+   ramp``, same day, each in a copy of the tree): 175 ns stopped at tt at
+   0.81 ms, and 200 ns finished at all four corners with the figures of the
+   125 ns runs (ON count +1.96 to +3.84 %, no OFF event, no overlap) and
+   20 % fewer time points. ``ramp`` now runs with 200 ns. In the same way
+   ``step_decade`` with 0.3 ms instead of 0.5 ms after each step finished
+   at all four corners with the same figures and 6 % fewer points.
+   ``startup`` with 200 ns and with 250 ns instead of 175 ns both stopped
+   at tt (6.03 and 6.82 ms), so it keeps 175 ns.
+
 Which samples stop changes with every change to a deck, and no setting
 found so far gets all 30 through together with the typical run. The spread
 rows stay pending with the figures of the samples that finish.
