@@ -1,21 +1,15 @@
 CPU time of the CI run
 ======================
 
-The table comes from one ``.ci/run`` of commit aa12d7e on a clean clone on
+The table comes from one ``.ci/run`` of commit 75a86fc on a clean clone on
 2026-12-21 on an 8-core machine with nothing else running, with the CC-PGA
-extracted from its layout. It took 27 min 17 s of wall time and 177.8
+extracted from its layout. It took 26 min 26 s of wall time and 172.0
 CPU-minutes (``time`` around the whole run, user and system, the build, the
 tests, the CC-PGA's own configuration, the flow and the three planted
-faults included). The run of commit 92b8882 just before it, the same
-benches without the third fault, took 20 min 40 s and 148.8 CPU-minutes,
-and every run below took 25 to 40 % longer in the later run for the same
-work (the figures and step counts are the same), so the machine's speed
-moves these times by that much. A third run, of commit 97f08be, which
-changed only documents, gave the same figures again and took 30 min 9 s and
-194.0 CPU-minutes, over the 183 that CI must not pass. signoff does not report the CPU time of
-each run, so the time of a run below is the wall time between its deck and
-its last output file. Each run is one ngspice thread, and with eight at once
-the wall time is close to the CPU time.
+faults included), under the 183 that CI must not pass. signoff does not
+report the CPU time of each run, so the time of a run below is the wall time
+between its deck and its last output file. Each run is one ngspice thread,
+and with eight at once the wall time is close to the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -26,90 +20,113 @@ the wall time is close to the CPU time.
      - How the runs ended
    * - theta_high
      - 4 + 1 at 180 mV + 30 samples
-     - 114, 114, 135, 143; 112 at 180 mV; 3,192 s for the 30 samples, 92
-       to 135 s for those that finished
-     - finished, except sample 23, which stopped with "timestep too small"
-       at 0.56 ms
+     - 108, 97, 122, 123; 89 at 180 mV; 3,100 s for the 30 samples, 99
+       to 114 s for those that finished
+     - finished, except sample 28, which stopped with "timestep too small"
+       at 0.49 ms
    * - theta_wide
      - 4
-     - 124, 149, 137, 142
+     - 100, 126, 106, 115
      - finished
    * - ramp
      - 4
-     - 393, 467, 411, 394
-     - finished (125 ns maximum step)
+     - 347, 425, 382, 350
+     - finished (200 ns maximum step)
    * - startup
      - 4
-     - 344, 342, 388, 360
+     - 364, 367, 393, 380
      - finished (175 ns maximum step)
    * - step_decade
      - 4
-     - 269, 331, 278, 259
+     - 269, 335, 296, 287
      - finished
    * - model (transistor theta run, block runs and the model)
      - 4
-     - 142, 121, 147, 150
+     - 123, 118, 137, 138
      - finished
    * - model_sine
      - 1
-     - 111
+     - 118
      - finished
    * - modulator_step
      - 4
-     - 91, 121, 74, 87
+     - 98, 123, 99, 98
      - finished
    * - function
      - 4
-     - 63, 67, 60, 64
+     - 61, 69, 70, 64
      - finished
    * - pga_reset
      - 4
-     - 25, 33, 28, 26
+     - 28, 26, 25, 25
      - finished
    * - power, noise, dark and the three loop benches
      - 1 or 4 each
-     - 8 at most
+     - 7 at most
      - finished
    * - planted faults (the model bench at four corners under the model
        fault, ``loop_photoreceptor`` at four corners, the logic bench)
      - 9
-     - 241 s of wall time in all
+     - 209 s of wall time in all
      - each fault caught
+   * - flow
+     - 1
+     - 97
+     - finished
    * - CC-PGA configuration (DRC, LVS, extraction, ``loop_pga``, its fault)
      - 1 + 4
      - about 30 s in all
      - finished
 
-The run before took 224 and 249 CPU-minutes in two clean-clone runs, against
-the 183 of the run before that and the 120 of the plan (listed as
-``cpu_budget``). The equal deltas had put 20 to 40 % more events into every
-event bench, and an event costs about 600 analog time points at about three
-Newton iterations each, most of them in the bursts where the handshake's
-gates switch. Neither the time step nor the tolerances could be eased for
+The machine's speed moves these times by up to a third. Four earlier
+clean-clone runs, of commits 92b8882, aa12d7e, 97f08be and 9b13c15, took
+148.8, 177.8, 194.0 and 186.3 CPU-minutes for nearly the same work (the
+first without the third planted fault), and the benches whose decks did not
+change since then (``startup``, ``function``, ``modulator_step`` and
+``pga_reset``) took 2,290 s in all in this run, against 1,804 to 2,173 s in
+those runs (2,157 s in that of 9b13c15). This run was therefore on the
+slowest machine of the five, and the same work would have taken about 162
+CPU-minutes at the speed of the run of 9b13c15.
+
+Before this run the whole CI took 177.8 to 194.0 CPU-minutes, over the 183.
+An event costs about 600 analog time points at about three Newton
+iterations each, most of them in the bursts where the handshake's gates
+switch, and neither the time step nor the tolerances could be eased for
 it: a 1 us maximum step, ``reltol=3e-4``, ``reltol=1e-3`` or ngspice's
 normal truncation tolerance (``set xtrtol=7``; with XSPICE parts in the
 deck ngspice uses 1) each stopped the theta run at tt with "timestep too
 small", two of them in a copy of the deck cut short at 0.5 ms (design
 failure note "Event transients stop with timestep too small").
-So the benches now send fewer events:
+So the benches send fewer events and spend fewer points where nothing
+happens:
 
-- the contrast-threshold ramps span 0.075 (high range) and 0.55 (wide
-  range) in ln(photocurrent) over 0.55 ms each way, at the same rate as
-  before, which gives about 6 events each way instead of 10, and theta at
-  tt moved by under 0.1 %;
-- the 180 mV case spans 0.04, since its theta is half as large;
+- the contrast-threshold ramps span 0.066 (high range) and 0.46 (wide
+  range) in ln(photocurrent) over 0.485 and 0.46 ms each way, at the same
+  rates as before, which leaves 4 to 6 events each way (10 before the
+  third review, 6 in the runs before this one); theta moved by 0.1 % at
+  most at every corner, and the high-range theta runs have 12 % fewer
+  time points;
+- the 180 mV case spans 0.034, since its theta is half as large;
 - the theta ramps at the start of ``ramp`` and ``step_decade`` span 0.45
   over 0.5 ms (5 or 6 events) instead of 0.9 over 1 ms;
-- ``step_decade`` waits 0.5 ms after each step instead of 1 ms, since every
-  event of a step came within 35 us of it.
+- ``ramp`` runs with a 200 ns maximum step instead of 125 ns, with which
+  it finished at every corner with the same figures and 20 % fewer time
+  points (175 ns stopped at tt);
+- ``step_decade`` waits 0.3 ms after each step instead of 0.5 ms (1 ms
+  before the runs before this one), since every event of a step came
+  within 35 us of it.
+
+``startup`` keeps its 5 ms of settling, which the start-up row names, and
+its 175 ns step: 200 ns and 250 ns each stopped at tt. Its settling alone
+took 148 CPU-seconds at tt (a copy of the deck stopped at 5 ms, run by hand
+on the tree of 9b13c15), against 315 s for the whole run at tt in the CI
+run of that commit, because a 5 ms transient at a 175 ns step has at least
+28,600 time points.
 
 The ``model`` bench takes its deltas and handshake timing from its own
 transistor theta run, which is the run it is compared with, so it adds no
 loop run of its own. The planted model fault reruns that bench at the four
-corners. Without the model and its fault the whole run is well under the
-183 CPU-minutes (148.8 with the model benches but not the fault). With them
-it took 177.8 and 194.0 CPU-minutes in two runs of the same work, so it is
-not reliably under 183, and it is still over the plan's 120, because an
+corners. The whole run is still over the plan's 120 CPU-minutes, because an
 event costs about four times the 150 time points the plan assumed.
 
 The ``logic`` and ``flow`` benches run inside the same signoff run. Alone,

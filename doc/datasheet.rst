@@ -90,9 +90,8 @@ Performance
 -----------
 
 All figures in this section come from the whole ``signoff run
-signoff/kasdel.toml`` inside the clean-clone ``.ci/run`` of commit 92b8882
-on 2026-12-21 (called "the CI run" below); the CI run of the later commit
-aa12d7e gave the same figures. Units are those of the limit
+signoff/kasdel.toml`` inside the clean-clone ``.ci/run`` of commit 75a86fc
+on 2026-12-21 (called "the CI run" below). Units are those of the limit
 column. For the model rows the figure is the model's theta minus the
 transistors' theta, in percent of the latter, both from the same bench run at
 that corner.
@@ -109,7 +108,7 @@ that corner.
      - From
    * - High-range theta ON
      - 0.6 to 1.6 %
-     - 1.012
+     - 1.011
      - 1.111
      - 0.854
      - 0.879
@@ -132,8 +131,8 @@ that corner.
      - 5 to 13 %
      - 7.75
      - 8.50
-     - 6.57
-     - 6.76
+     - 6.58
+     - 6.77
      - transistors
    * - Front-end noise at vpr, 1 to 300 Hz, 1 nA, high range (.noise estimate)
      - at most 100 uV rms
@@ -145,9 +144,9 @@ that corner.
    * - Ramp 1 nA to 10 nA in 2 ms, ON count against ln(10)/theta_on
      - within 10 %
      - +3.84
-     - +3.31
-     - +2.05
-     - +1.95
+     - +3.32
+     - +2.03
+     - +1.96
      - transistors
    * - The same ramp, OFF events
      - 0
@@ -158,16 +157,16 @@ that corner.
      - transistors
    * - Model high-range theta ON against the transistors
      - within 10 %
-     - -0.87
-     - -0.60
-     - -2.04
+     - -0.79
+     - -0.61
+     - -2.14
      - -0.96
      - model and transistors
    * - Model high-range theta OFF against the transistors
      - within 10 %
-     - -1.62
-     - -1.66
-     - -2.93
+     - -1.61
+     - -1.67
+     - -2.84
      - -2.59
      - model and transistors
    * - Photoreceptor loop phase margin (100 pA to 10 nA)
@@ -214,13 +213,13 @@ Rows at one condition only:
      - transistors
    * - High-range spread of theta over 30 mismatch samples, tt
      - at most 0.25 (sigma/mean)
-     - no figure from signoff, because sample 23 stops with "timestep too
-       small"; 0.016 (ON) and 0.018 (OFF) over the 29 that finish, computed
+     - no figure from signoff, because sample 28 stops with "timestep too
+       small"; 0.016 (ON) and 0.017 (OFF) over the 29 that finish, computed
        outside signoff from their own figures
      - transistors
    * - Stretch: high-range theta at a 180 mV threshold, tt
      - 0.4 to 0.65 %
-     - 0.552 % (ON), 0.563 % (OFF)
+     - 0.552 % (ON), 0.562 % (OFF)
      - transistors
    * - Stretch: model event rate for a 100 Hz sinusoid of amplitude 0.2,
        against 4Af/theta, tt
@@ -284,8 +283,8 @@ point, reads the leakage and the pseudo-resistor's conductance, and works
 out where the output would settle and how fast the modulator output drifts.
 No bench runs for the seconds these take, so these are computed, not
 simulated, figures. They come from ``signoff sim signoff/kasdel.toml
-leakage`` on the tree of the CI run, 2026-12-21 (transistors, CC-PGA
-extracted). The bench is not part of the CI run because no row uses it.
+leakage`` on the tree of commit 92b8882, 2026-12-21 (transistors, CC-PGA
+extracted); no circuit, bench part or model has changed since. The bench is not part of the CI run because no row uses it.
 
 .. list-table::
    :header-rows: 1

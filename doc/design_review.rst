@@ -5,7 +5,7 @@ The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
 it. "Result" gives the figures of the whole ``signoff run`` in the CI run
-of commit aa12d7e on 2026-12-21, with the CC-PGA extracted from its layout
+of commit 75a86fc on 2026-12-21, with the CC-PGA extracted from its layout
 and the other cells as schematic netlists, unless the row names another run.
 
 .. list-table::
@@ -46,15 +46,17 @@ and the other cells as schematic netlists, unless the row names another run.
      - Theta ramps sized to the slowest high-pass lose signal to the shortest
        one, so theta_high reads 20 to 50 % high.
      - serious
-     - Ramps of 0.55 ms (1 ms before the third review), far under 1 % of the
-       shortest high-pass time constant (CC-PGA corner 0.04 to 0.09 Hz); the
-       CC-PGA excursion is printed. They span about 6 events each way
-       instead of the plan's 12 intervals, to hold the CPU budget, which moved
-       theta at tt by under 0.1 %.
+     - Ramps of 0.485 ms in the high range and 0.46 ms in the wide range
+       (1 ms before the third review), far under 1 % of the shortest
+       high-pass time constant (CC-PGA corner 0.04 to 0.09 Hz); the CC-PGA
+       excursion is printed. They span 4 to 6 events each way instead of
+       the plan's 12 intervals, to hold the CPU budget, which moved theta by
+       0.1 % at most; theta comes from 2 or more intervals after the first
+       event, whose interval still holds the front end's lag.
      - ``theta_high``, ``theta_wide`` print ``pga_excursion_mv``
      - theta_high 0.85 to 1.11 %, theta_wide 6.24 to 8.50 %, all met; CC-PGA
-       excursion 157 to 197 mV in the high range; the model rows at
-       ss_hot and ff_hot, -2.9 % at worst, met
+       excursion 138 to 172 mV in the high range; the model rows at
+       ss_hot and ff_hot, -2.8 % at worst, met
    * - 5
      - The CPU budget does not close with a free-running bench clock.
      - serious
@@ -163,9 +165,9 @@ and the other cells as schematic netlists, unless the row names another run.
        period; smaller handshake (82 transistors instead of 116).
      - the CPU table ("CPU time of the CI run")
      - the reset now costs almost nothing and an event about 400 points, but
-       the event benches need a 200 ns maximum step (125 ns in ``ramp``)
-       against Newton divergence (175 ns in ``startup``), so a run takes 1.1
-       to 10.6 minutes (listed as ``cpu_budget``)
+       the event benches need a 200 ns maximum step against Newton
+       divergence (175 ns in ``startup``), so a run takes 1.0 to 7.1
+       minutes (listed as ``cpu_budget``)
    * - 18
      - ``loop_pga`` at ss_hot found no true operating point.
      - serious
@@ -227,8 +229,9 @@ and the other cells as schematic netlists, unless the row names another run.
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 393 to 467 s, over the plan's budget (listed as
-       ``cpu_budget``); the whole run 177.8 and 194.0 CPU-minutes in two runs
+     - ``ramp`` takes 347 to 425 s, over the plan's budget (listed as
+       ``cpu_budget``); the whole run 172.0 CPU-minutes, under the 183 of
+       the rules (177.8 to 194.0 before the event benches were shortened)
    * - 26
      - The dump leaves charge on the virtual ground. Each ON dump moved vdm
        by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump
@@ -252,11 +255,11 @@ and the other cells as schematic netlists, unless the row names another run.
        failure note "False OFF event after a reset").
      - own rows ``theta_high_quiet``, ``theta_high_quiet_drift``,
        ``modulator_reset_delay`` and their sample rows
-     - no event before the ramp and vdm's drift 2.55 to 3.53 mV at every
+     - no event before the ramp and vdm's drift 2.48 to 3.49 mV at every
        corner, met; CC-PGA reset step -6.0 to +0.5 mV in ``pga_reset``
        and -5.1 to +0.8 mV in the channel (by hand, see the note); modulator reset
        released 6.3 to 55 times the CC-PGA's settling after it, met; in
-       the 29 samples that finish no event and 0.4 to 17.1 mV (1 stops,
+       the 29 samples that finish no event and 0.5 to 17.1 mV (1 stops,
        listed)
    * - 28
      - A request latch set with nothing driving it in 4 of the 30 mismatch
@@ -267,7 +270,7 @@ and the other cells as schematic netlists, unless the row names another run.
      - own rows ``theta_high_wrong_on_samples``,
        ``theta_high_wrong_off_samples`` and ``theta_high_overlaps_samples``
      - 0 wrong-polarity events and 0 overlaps in each of the 29 samples
-       that finish; sample 23 stops and gives no figure (listed)
+       that finish; sample 28 stops and gives no figure (listed)
    * - 29
      - The spread rows had no figure from the sign-off, because 6 of the 30
        samples stopped with "timestep too small".
@@ -275,9 +278,10 @@ and the other cells as schematic netlists, unless the row names another run.
      - Every attempt recorded in the design failure note "Event transients
        stop with timestep too small".
      - ``spread_high_on``, ``spread_high_off``
-     - 29 of 30 samples finish, sigma/mean 0.016 (ON) and 0.018 (OFF)
-       over them, computed outside signoff; sample 23 stops (listed after
-       six recorded attempts)
+     - 29 of 30 samples finish, sigma/mean 0.016 (ON) and 0.017 (OFF)
+       over them, computed outside signoff; sample 28 stops (listed after
+       nine recorded attempts, one of which got all 30 through while the
+       typical run stopped)
    * - 30
      - The modulator amplifier's offset (vg 10.5 mV below vref) used most of
        the symmetry window.
@@ -287,7 +291,7 @@ and the other cells as schematic netlists, unless the row names another run.
      - own rows ``modulator_dump_offset`` and ``theta_high_symmetry``
      - vg - vref at the dump -2.2 to -3.0 mV at the four corners, met; sigma about 3.7 mV estimated
        from the kit's mismatch figures against the plan's 2 mV (listed);
-       theta OFF over theta ON 0.947 to 1.059 in the samples that finish
+       theta OFF over theta ON 0.947 to 1.060 in the samples that finish
    * - 31
      - A quiet-window count could pass with the fault still there, because
        the ramp started 50 to 85 us after the modulator reset.
@@ -323,3 +327,20 @@ and the other cells as schematic netlists, unless the row names another run.
      - own rows ``modulator_delta_on`` and ``modulator_delta_off``
      - 319 mV ON and 317 mV OFF in the loop at tt (394 mV before), met;
        313 to 324 mV over the corners
+
+Found in our own pass over the model change
+-------------------------------------------
+
+Not from the reviewers: reading the model change before it landed, we found
+that the two loop benches that judge dumps (``modulator_step``, and
+``model_dumps``, which the ``model_sine`` bench fits its deltas from)
+skipped a dump of the wrong polarity without counting it. Each now names
+where a dump of either polarity would be wrong: any OFF dump while the
+input rises, and ON dumps from 10 us after it turns, past the loop's lag
+(the last ON dump came 1.6 to 6.6 us after the turn). ``modulator_step``
+prints the count (own row ``modulator_wrong_dumps``: 0 at every corner in
+the CI run, met), and the model's fit refuses a loop run with any. The
+``model`` bench's own transistor theta run is the ``theta_high`` deck with
+more nodes saved, and its request waveforms were byte for byte those of
+``theta_high`` at each corner in the CI runs of commits 9b13c15 and 75a86fc, so the
+``theta_high`` rows count its overlaps and wrong-polarity events.

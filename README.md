@@ -44,15 +44,13 @@ are not drawn yet and run as schematic netlists with estimated wire loads.
 channel figure comes from that mix, and "model" the rows that judge the
 Verilog-A model (`model/kasdel_channel.va`). The limits are the
 specification's, and every open item stands in `signoff/pending` with its
-reason. All figures below come from one `.ci/run` of commit aa12d7e on a
+reason. All figures below come from one `.ci/run` of commit 75a86fc on a
 clean clone on 2026-12-21, whose last steps are the whole
 `signoff run signoff/cc_pga.toml` and `signoff run signoff/kasdel.toml` (the
-runs that `make check` repeats). It took 27 min 17 s and 177.8 CPU-minutes on
-8 cores (`doc/cpu_time.rst`). The run of commit 92b8882 before it, without the
-third planted fault, gave the same figures in 20 min 40 s and 148.8
-CPU-minutes, and the run of the next commit, 97f08be (documents only), gave
-them again in 30 min 9 s and 194.0 CPU-minutes, over the 183 that CI must
-stay under.
+runs that `make check` repeats). It took 26 min 26 s and 172.0 CPU-minutes on
+8 cores, under the 183 that CI must stay under, on the slowest machine of
+the last five runs (`doc/cpu_time.rst`); the four runs before it took 148.8
+to 194.0 CPU-minutes, before the event benches were shortened.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -61,11 +59,11 @@ stay under.
 | theta_high_on | 0.6 to 1.6 % | 0.854 to 1.11 % | ss_hot to ss_cold | met |
 | theta_high_off | 0.6 to 1.6 % | 0.849 to 1.11 % | ss_hot to ss_cold | met |
 | theta_wide_on | 5 to 13 % | 6.24 to 8.16 % | ss_hot to ss_cold | met |
-| theta_wide_off | 5 to 13 % | 6.57 to 8.50 % | ss_hot to ss_cold | met |
-| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 1 of 30 samples stops; 0.016 and 0.018 computed outside signoff from the figures of the 29 that finish | tt | open |
-| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.552 % and 0.563 % | tt | printed |
+| theta_wide_off | 5 to 13 % | 6.58 to 8.50 % | ss_hot to ss_cold | met |
+| spread_high_on, spread_high_off | at most 0.25 | no figure from signoff, because 1 of 30 samples stops; 0.016 and 0.017 computed outside signoff from the figures of the 29 that finish | tt | open |
+| theta_fine_on, theta_fine_off (stretch) | 0.4 to 0.65 % | 0.552 % and 0.562 % | tt | printed |
 | noise_front_end | at most 100 uV | 77.2 uV (42.5 to 77.2) | ff_hot | met |
-| ramp_on_count | within 10 % | 1.95 to 3.84 % | ff_hot to tt | met |
+| ramp_on_count | within 10 % | 1.96 to 3.84 % | ff_hot to tt | met |
 | ramp_no_off | no OFF event | 0 events | all | met |
 | static_power | at most 1.5 uW | 0.847 uW | tt | met |
 | loop_photoreceptor | at least 45 deg | 59.9 deg (59.9 to 62.1) | ff_hot | met |
@@ -73,7 +71,7 @@ stay under.
 | cc_pga_loop (CC-PGA configuration) | at least 45 deg | 66.1 deg (66.1 to 69.8), extracted | ff_hot | met |
 | loop_modulator | at least 45 deg | 78.9 deg (78.9 to 80.3) | ss_cold | met |
 | startup | at least 2 events | 4 to 6 events | all | met |
-| model_theta_on, model_theta_off | within 10 % | -2.04 to -0.60 % and -2.93 to -1.62 %, model | ss_hot | met |
+| model_theta_on, model_theta_off | within 10 % | -2.14 to -0.61 % and -2.84 to -1.61 %, model | ss_hot | met |
 | model_sine_rate (stretch) | within 10 % | -2.74 %, model | tt | printed |
 | photodiode_dark (own) | at most 3 pA | 2.50 pA (1.98 to 2.50) | ss_hot | met |
 | comparator_release (own) | at most 0.33 us | 0.324 us (0.282 to 0.324) | ss_hot | met |
@@ -83,9 +81,10 @@ stay under.
 | theta_high_symmetry (own) | 0.9 to 1.1 | 0.994 to 1.015 | ss_hot to ff_hot | met |
 | modulator_delta_on, modulator_delta_off (own) | 293 to 359 mV | 319 and 317 mV | tt | met |
 | modulator_dump_step (own) | within 5 mV | -6.18 to 13.0 mV | ff_hot to ss_hot | open |
+| modulator_wrong_dumps (own) | 0 | 0 | all | met |
 | modulator_dump_offset (own) | within 4 mV | -2.96 to -2.22 mV | ff_hot to ss_cold | met |
-| theta_high_quiet, theta_high_quiet_drift, theta_high_quiet_window (own) | 0 events, at most 33 mV, at least 100 us | 0 events, 2.55 to 3.53 mV, 182 to 201 us | all | met |
-| the same and the wrong-polarity and overlap rows in every mismatch sample (own) | as at the corners | 0 events, 0.4 to 17.1 mV and 129 to 225 us, no event of the wrong polarity and no overlap in the 29 samples that finish; 1 stops | tt | open |
+| theta_high_quiet, theta_high_quiet_drift, theta_high_quiet_window (own) | 0 events, at most 33 mV, at least 100 us | 0 events, 2.48 to 3.49 mV, 182 to 201 us | all | met |
+| the same and the wrong-polarity and overlap rows in every mismatch sample (own) | as at the corners | 0 events, 0.5 to 17.1 mV and 129 to 225 us, no event of the wrong polarity and no overlap in the 29 samples that finish; 1 stops | tt | open |
 | step_decade_up, step_decade_down (own) | within 10 % | -32.0 to -25.4 % and -31.8 to -25.9 % | all | open |
 | startup rows after a gain change and a reset (own) | at least 2 events, and no event from the reset to the next step | 2 to 4 events; 0 events | all | met |
 | overlap rows (own) | 0 | 0 | all | met |
@@ -97,7 +96,7 @@ stay under.
 
 The CC-PGA configuration also passes DRC (no violation), LVS (102 devices
 and 10 ports) and its planted layout fault, and it is signed off on its own
-(SIGNOFF PASS). The channel configuration ends SIGNOFF OPEN: 47 of its 58
+(SIGNOFF PASS). The channel configuration ends SIGNOFF OPEN: 48 of its 59
 items are met, its three planted faults are caught, and the 11 open items
 are all in `signoff/pending`. The faults, patches in `tests/faults/` that
 signoff applies to a copy, are the photoreceptor's damping capacitor left
@@ -108,7 +107,7 @@ alike so that only the model moves against the transistors (caught by
 (caught by `logic_failures`).
 
 The event benches run with a maximum step of 200 ns (175 ns in the start-up
-bench and 125 ns in the ramp bench), because with the kit's transistor model
+bench), because with the kit's transistor model
 a handshake gate or a comparator that switches inside a long step can send
 Newton astray for good. The design failure note "Event transients stop with
 timestep too small" says what was found and tried, including which step
