@@ -9,10 +9,14 @@
 #   window on|off T0 T1      dumps of that polarity starting between T0 and T1
 #   wrong on|off T0 T1       optional: dumps of that polarity starting between
 #                            T0 and T1 are counted as wrong (wrong_dumps)
+#   requests T0 T1           optional: times both request lines are low
+#                            together between T0 and T1 (overlaps), from
+#                            events.dat in the same folder (see events.tcl)
 # A dump is a phi_s pulse, and its polarity is the comparator that is high
 # when phi_s rises.  Figures are printed as "NAME = value".
 
 source [file join [file dirname [file normalize [info script]]] read_text.tcl]
+source [file join [file dirname [file normalize [info script]]] events.tcl]
 
 namespace eval dump_fit {
     variable signals {vdm vg vref phi_s reset_cap cmp_on cmp_off rst_dm}
@@ -84,6 +88,21 @@ proc dump_fit::read_recipe {path} {
                     error "$where: $kind ends before it starts"
                 }
                 dict lappend recipe [expr {$kind eq "window" ? "windows" : "wrong"}] [list $polarity $start $stop]
+            }
+            requests {
+                if {[llength $rest] != 2} {
+                    error "$where: requests takes T0 T1"
+                }
+                if {[dict exists $recipe requests]} {
+                    error "$where: a second requests line"
+                }
+                lassign $rest start stop
+                number $start $where
+                number $stop $where
+                if {$stop <= $start} {
+                    error "$where: requests ends before it starts"
+                }
+                dict set recipe requests $rest
             }
             default {
                 error "$where: unknown line '[lindex $fields 0]'"
@@ -384,7 +403,14 @@ proc dump_fit::analyse {times columns recipe} {
 proc dump_fit::run {folder} {
     set recipe [read_recipe [file join $folder dump.txt]]
     lassign [read_waveforms [file join $folder dump.dat]] times columns
-    return [analyse $times $columns $recipe]
+    set figures [analyse $times $columns $recipe]
+    if {[dict exists $recipe requests]} {
+        lassign [dict get $recipe requests] start stop
+        lassign [events::read_waveforms [file join $folder events.dat]] times on off
+        set half [expr {0.5 * [dict get $recipe supply]}]
+        lappend figures [list overlaps [events::overlaps $times $on $off $half $start $stop]]
+    }
+    return $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

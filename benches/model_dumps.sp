@@ -82,6 +82,7 @@ stop when v(clock) > $&clock_end
 tran 100n $&t_limit 0 100n
 wrdata dump.dat vdm vg vref phi_s xmodulator.reset_cap cmp_on cmp_off rst_dm
 wrdata timing.dat cmp_on cmp_off phi_h phi_l phi_s ack_n rst rst_pga rst_dm req_on_n req_off_n
+wrdata events.dat req_on_n req_off_n
 
 * judging windows from the release
 meas tran supply_level find v(supply) at = 19u
@@ -101,6 +102,8 @@ echo "window off $&on_stop $&off_stop" >> dump.txt
 let wrong_on_start = on_stop + 10u
 echo "wrong off $&t_release $&on_stop" >> dump.txt
 echo "wrong on $&wrong_on_start $&off_stop" >> dump.txt
+* both requests low together, over the whole run, which the fit refuses too
+echo "requests 0 $&t_limit" >> dump.txt
 
 * A batch run stopped by its condition ends in an error about an empty
 * netlist unless it quits here.

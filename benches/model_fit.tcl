@@ -335,8 +335,15 @@ proc model::loop_parameters {folder} {
     foreach pair [dump_fit::run $folder] {
         dict set dumps {*}$pair
     }
-    if {[dict exists $dumps wrong_dumps] && [dict get $dumps wrong_dumps] != 0} {
-        error "[file join $folder dump.dat]: [dict get $dumps wrong_dumps] dumps of the wrong polarity"
+    # a loop run with a dump of the wrong polarity or both requests at once
+    # is no loop to fit; the decks ask for both counts, and both are printed
+    foreach {name what} {wrong_dumps "dumps of the wrong polarity" overlaps "times both requests were low"} {
+        if {![dict exists $dumps $name]} {
+            error "[file join $folder dump.txt] asks for no $name"
+        }
+        if {[dict get $dumps $name] != 0} {
+            error "[file join $folder dump.dat]: [dict get $dumps $name] $what"
+        }
     }
     set timing [handshake [read_columns [file join $folder timing.dat] 11] $supply]
     # dump_fit prints the residue to 6 digits, so a floor keeps the log finite
@@ -351,16 +358,19 @@ proc model::loop_parameters {folder} {
         stretch_pga_time [dict get $timing stretch_pga] \
         stretch_dm_time [dict get $timing stretch_dm] \
         dumps_on [dict get $dumps dumps_on] \
-        dumps_off [dict get $dumps dumps_off]]
+        dumps_off [dict get $dumps dumps_off] \
+        loop_wrong_dumps [dict get $dumps wrong_dumps] \
+        loop_overlaps [dict get $dumps overlaps]]
 }
 
 # the model card's parameters: blocks from block_folder, dumps and handshake
 # from loop_folder
 proc model::parameters {block_folder loop_folder} {
     set loop [loop_parameters $loop_folder]
-    set parameters [dict merge [block_parameters $block_folder] [dict remove $loop dumps_on dumps_off]]
+    set counts {dumps_on dumps_off loop_wrong_dumps loop_overlaps}
+    set parameters [dict merge [block_parameters $block_folder] [dict remove $loop {*}$counts]]
     check_signs $parameters
-    return [list $parameters [dict filter $loop key dumps_*]]
+    return [list $parameters [dict filter $loop script {name value} {expr {$name in $counts}}]]
 }
 
 # the chain's gains must make a rising photocurrent an ON event
@@ -444,6 +454,9 @@ proc model::transistor_deck {deck include} {
         "echo \"window on $&t_start $&t_peak\" >> dump.txt"
         "let t_judged = t_stop - 10e-6"
         "echo \"window off $&t_peak $&t_judged\" >> dump.txt"
+        "echo \"wrong off $&t_settle_up $&t_peak\" >> dump.txt"
+        "echo \"wrong on $&t_settle_down $&t_stop\" >> dump.txt"
+        "echo \"requests 0 $&t_stop\" >> dump.txt"
     }
     set include_lines [concat [lrange $include_lines 0 [expr {$tran - 1}]] $added_before \
         [list [lindex $include_lines $tran]] $added_after [lrange $include_lines [expr {$tran + 1}] end]]

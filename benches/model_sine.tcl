@@ -33,7 +33,7 @@ proc model::rate_error {on_events off_events amplitude frequency start stop thet
 proc model::sine_error {folder} {
     variable block_decks
     # dumps and handshake from their own block deck, not from a theta run
-    lassign [fit $folder [concat $block_decks model_dumps] $folder] parameters
+    lassign [fit $folder [concat $block_decks model_dumps] $folder] parameters loop_counts
     set ramp [theta_ramp]
     set ramp_folder [file join $folder ramp]
     set sine_folder [file join $folder sine]
@@ -51,7 +51,8 @@ proc model::sine_error {folder} {
     return [list rate_error_pct $error rate_per_s $rate expected_rate_per_s $expected \
         on_events [dict get $counts on_events] off_events [dict get $counts off_events] \
         overlaps [dict get $counts overlaps] \
-        model_theta_on_pct [dict get $thetas theta_on_pct] model_theta_off_pct [dict get $thetas theta_off_pct]]
+        model_theta_on_pct [dict get $thetas theta_on_pct] model_theta_off_pct [dict get $thetas theta_off_pct] \
+        {*}$loop_counts]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -71,12 +71,13 @@ xwire_delay cmp_delay 0 cparasitic c = 2f
 .control
 shell ln -sf $ROOT/build/aer_ack.so aer_ack.so
 save v(vdm) v(vg) v(vref) v(phi_s) v(xmodulator.reset_cap) v(cmp_on) v(cmp_off) v(rst_dm)
-+ v(delay_in) v(vrefh) v(cmp_delay) v(supply) v(clock)
++ v(delay_in) v(vrefh) v(cmp_delay) v(supply) v(clock) v(req_on_n) v(req_off_n)
 * t_limit is only a backstop, because the stop follows the measured release.
 * The kit's MOS model needs every trip and delay end inside a short step.
 stop when v(clock) > $&clock_end
 tran 100n $&t_limit 0 200n
 wrdata dump.dat v(vdm) v(vg) v(vref) v(phi_s) v(xmodulator.reset_cap) v(cmp_on) v(cmp_off) v(rst_dm)
+wrdata events.dat v(req_on_n) v(req_off_n)
 
 * comparator delay
 meas tran supply_level find v(supply) at = 19u
@@ -107,5 +108,7 @@ echo "window off $&off_start $&off_stop" >> dump.txt
 let wrong_on_start = off_start + 10u
 echo "wrong off $&on_start $&on_stop" >> dump.txt
 echo "wrong on $&wrong_on_start $&off_stop" >> dump.txt
+* both requests low together, over the whole run
+echo "requests 0 $&t_limit" >> dump.txt
 .endc
 .end

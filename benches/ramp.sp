@@ -39,7 +39,8 @@ save v(req_on_n) v(req_off_n)
 * and with 150 ns and 175 ns once the deltas were repaired, and ran with
 * 125 ns. With its shorter theta ramp and the repaired handshake, 175 ns
 * stopped at tt again (0.81 ms) and 200 ns finished at all four corners with
-* the figures of the 125 ns runs (2026-12-21), so it runs with 200 ns.
+* ON counts within 0.02 % of the 125 ns runs (2026-12-21), so it runs with
+* 200 ns.
 tran 100n $&t_stop 0 200n
 wrdata events.dat v(req_on_n) v(req_off_n)
 

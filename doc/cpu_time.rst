@@ -110,8 +110,8 @@ happens:
 - the theta ramps at the start of ``ramp`` and ``step_decade`` span 0.45
   over 0.5 ms (5 or 6 events) instead of 0.9 over 1 ms;
 - ``ramp`` runs with a 200 ns maximum step instead of 125 ns, with which
-  it finished at every corner with the same figures and 20 % fewer time
-  points (175 ns stopped at tt);
+  it finished at every corner with ON counts within 0.02 % of the 125 ns
+  runs and 20 % fewer time points (175 ns stopped at tt);
 - ``step_decade`` waits 0.3 ms after each step instead of 0.5 ms (1 ms
   before the runs before this one), since every event of a step came
   within 35 us of it.

@@ -332,15 +332,20 @@ Found in our own pass over the model change
 -------------------------------------------
 
 Not from the reviewers: reading the model change before it landed, we found
-that the two loop benches that judge dumps (``modulator_step``, and
-``model_dumps``, which the ``model_sine`` bench fits its deltas from)
-skipped a dump of the wrong polarity without counting it. Each now names
-where a dump of either polarity would be wrong: any OFF dump while the
-input rises, and ON dumps from 10 us after it turns, past the loop's lag
-(the last ON dump came 1.6 to 6.6 us after the turn). ``modulator_step``
-prints the count (own row ``modulator_wrong_dumps``: 0 at every corner in
-the CI run, met), and the model's fit refuses a loop run with any. The
-``model`` bench's own transistor theta run is the ``theta_high`` deck with
-more nodes saved, and its request waveforms were byte for byte those of
-``theta_high`` at each corner in the CI runs of commits 9b13c15 and 75a86fc, so the
-``theta_high`` rows count its overlaps and wrong-polarity events.
+that the three loop runs that judge dumps printed neither an overlap count
+nor a count of dumps of the wrong polarity, which they had skipped without
+counting: ``modulator_step``, ``model_dumps`` (which the ``model_sine``
+bench fits its deltas from) and the ``model`` bench's own transistor theta
+run. Each now names where a dump of either polarity would be wrong and
+counts the times both requests were low together over the whole run.
+In ``modulator_step`` and ``model_dumps`` a dump is wrong if it is an OFF
+dump while the input rises, or an ON dump from 10 us after the input turns,
+past the loop's lag (the last ON dump came 1.6 to 6.6 us after the turn). In
+the theta run the rule is that of the ``theta_high`` rows, from a tenth
+into each ramp. ``modulator_step`` prints both counts (own rows
+``modulator_wrong_dumps`` and ``modulator_step_overlaps``), and the model's
+fit prints them as ``loop_wrong_dumps`` and ``loop_overlaps`` and refuses a
+loop run with any. All were 0 at every corner in ``signoff sim
+modulator_step model model_sine`` of the tree that added them (2026-12-21,
+transistors with the CC-PGA extracted); that run also gave every other
+figure of those benches as in the CI run.

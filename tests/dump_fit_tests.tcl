@@ -224,12 +224,21 @@ test dump_fit_windows_pick_polarity {
     near [dict get $figures dumps_off] 3 0
 }
 
-# dumps of one polarity where only the other belongs, in both directions
-proc dump_case::add_wrong {folder lines} {
+# more recipe lines after those write_run gives
+proc dump_case::add_recipe {folder lines} {
     set handle [open [file join $folder dump.txt] a]
     puts -nonewline $handle $lines
     close $handle
 }
+
+# a fresh run of the mixed dumps whose recipe gains lines, which must fail
+proc dump_case::recipe_fails {folder lines pattern} {
+    dump_case::write_run $folder [dump_case::mixed]
+    dump_case::add_recipe $folder $lines
+    must_fail {dump_fit::run $folder} $pattern
+}
+
+# dumps of one polarity where only the other belongs, in both directions
 
 test dump_fit_wrong_dumps_known_answer {
     set wrong_lines "wrong off 0 45e-6\nwrong on 55e-6 90e-6\n"
@@ -238,7 +247,7 @@ test dump_fit_wrong_dumps_known_answer {
     set dumps [dump_case::mixed]
     lappend dumps [dump_case::dump on 80e-6]
     dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
-    dump_case::add_wrong $folder $wrong_lines
+    dump_case::add_recipe $folder $wrong_lines
     set figures [dump_case::figures $folder]
     near [dict get $figures wrong_dumps] 1 0
     near [dict get $figures dumps_on] 3 0
@@ -246,15 +255,15 @@ test dump_fit_wrong_dumps_known_answer {
     set folder [scratch]
     set dumps [linsert [dump_case::mixed] 0 [dump_case::dump off 10e-6]]
     dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
-    dump_case::add_wrong $folder $wrong_lines
+    dump_case::add_recipe $folder $wrong_lines
     near [dict get [dump_case::figures $folder] wrong_dumps] 1 0
     lappend dumps [dump_case::dump on 80e-6]
     dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
-    dump_case::add_wrong $folder $wrong_lines
+    dump_case::add_recipe $folder $wrong_lines
     near [dict get [dump_case::figures $folder] wrong_dumps] 2 0
     # the ON dump inside the lag guard after the turn is not counted
     dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
-    dump_case::add_wrong $folder "wrong off 0 45e-6\nwrong on 85e-6 90e-6\n"
+    dump_case::add_recipe $folder "wrong off 0 45e-6\nwrong on 85e-6 90e-6\n"
     near [dict get [dump_case::figures $folder] wrong_dumps] 1 0
     # a deck that asks for no wrong windows gets no figure, not a zero
     dump_case::write_run $folder $dumps windows {{on 0 45e-6} {off 45e-6 90e-6}}
@@ -265,15 +274,34 @@ test dump_fit_wrong_dumps_known_answer {
 
 test dump_fit_garbled_wrong_window_fails {
     set folder [scratch]
+    dump_case::recipe_fails $folder "wrong up 0 1\n" "*polarity must be on or off, not 'up'"
+    dump_case::recipe_fails $folder "wrong on 1e-5 0\n" "*wrong ends before it starts"
+    dump_case::recipe_fails $folder "wrong on 0\n" "*wrong takes on|off T0 T1"
+}
+
+# both requests low together, from events.dat beside dump.dat, only inside
+# the requests window and only when the deck asks
+test dump_fit_overlaps_known_answer {
+    set folder [scratch]
     dump_case::write_run $folder [dump_case::mixed]
-    dump_case::add_wrong $folder "wrong up 0 1\n"
-    must_fail {dump_fit::run $folder} "*polarity must be on or off, not 'up'"
+    waveform $folder {{20e-6 21e-6} {60e-6 61e-6}} {{20.5e-6 22e-6} {50e-6 51e-6} {60.5e-6 62e-6}} 1e-4 1e-7
+    if {[dict exists [dump_case::figures $folder] overlaps]} {
+        error "overlaps printed without a requests line"
+    }
+    dump_case::add_recipe $folder "requests 0 1e-4\n"
+    near [dict get [dump_case::figures $folder] overlaps] 2 0
     dump_case::write_run $folder [dump_case::mixed]
-    dump_case::add_wrong $folder "wrong on 1e-5 0\n"
-    must_fail {dump_fit::run $folder} "*wrong ends before it starts"
-    dump_case::write_run $folder [dump_case::mixed]
-    dump_case::add_wrong $folder "wrong on 0\n"
-    must_fail {dump_fit::run $folder} "*wrong takes on|off T0 T1"
+    dump_case::add_recipe $folder "requests 40e-6 1e-4\n"
+    near [dict get [dump_case::figures $folder] overlaps] 1 0
+}
+
+test dump_fit_bad_requests_fail {
+    set folder [scratch]
+    dump_case::recipe_fails $folder "requests 0 1e-4\n" "cannot read*events.dat"
+    waveform $folder {} {} 1e-4 1e-7
+    dump_case::recipe_fails $folder "requests 0\n" "*requests takes T0 T1"
+    dump_case::recipe_fails $folder "requests 1e-4 0\n" "*requests ends before it starts"
+    dump_case::recipe_fails $folder "requests 0 1e-4\nrequests 0 1e-4\n" "*a second requests line"
 }
 
 test dump_fit_too_few_dumps_fails {

@@ -367,8 +367,12 @@ test model_delay_run_bad_input_fails {
 }
 
 # a loop run: the dumps of dump_fit_tests.tcl and the handshake case above
-proc model_case_loop {folder dumps} {
+# a loop run with its dumps, the wrong-polarity windows and request lines
+# that never overlap (or that overlap once, with overlap 1)
+proc model_case_loop {folder dumps {overlap 0}} {
     dump_case::write_run $folder $dumps
+    dump_case::add_recipe $folder "wrong off 0 45e-6\nwrong on 55e-6 90e-6\nrequests 0 1\n"
+    waveform $folder {{20e-6 21e-6}} [expr {$overlap ? {{20.5e-6 22e-6}} : {{50e-6 51e-6}}}] 1e-4 1e-7
     model_case_write [file join $folder timing.dat] [lindex [model_case_handshake] 0] \
         [lrange [model_case_handshake] 1 end]
 }
@@ -388,6 +392,8 @@ test model_loop_parameters_known_answer {
     near [dict get $loop stretch_dm_time] 10e-6 0.06e-6
     near [dict get $loop dumps_on] 3 0
     near [dict get $loop dumps_off] 3 0
+    near [dict get $loop loop_wrong_dumps] 0 0
+    near [dict get $loop loop_overlaps] 0 0
 }
 
 # the slowest comparator release is kept, wherever it comes
@@ -414,15 +420,19 @@ test model_loop_bad_input_fails {
     set folder [scratch]
     model_case_loop $folder [lrange [dump_case::mixed] 0 4]
     must_fail {model::loop_parameters $folder} "found 2 OFF dumps*"
-    # a wrong-polarity dump in the loop run voids the fit; none passes
-    set folder [scratch]
-    model_case_loop $folder [dump_case::mixed]
-    dump_case::add_wrong $folder "wrong off 0 45e-6\n"
-    model::loop_parameters $folder
+    # a wrong-polarity dump or overlapping requests void the fit, and a
+    # deck that asks for neither count gives no fit
     set folder [scratch]
     model_case_loop $folder [linsert [dump_case::mixed] 0 [dump_case::dump off 10e-6]]
-    dump_case::add_wrong $folder "wrong off 0 45e-6\n"
     must_fail {model::loop_parameters $folder} "*dump.dat: 1 dumps of the wrong polarity"
+    set folder [scratch]
+    model_case_loop $folder [dump_case::mixed] 1
+    must_fail {model::loop_parameters $folder} "*dump.dat: 1 times both requests were low"
+    set folder [scratch]
+    dump_case::write_run $folder [dump_case::mixed]
+    model_case_write [file join $folder timing.dat] [lindex [model_case_handshake] 0] \
+        [lrange [model_case_handshake] 1 end]
+    must_fail {model::loop_parameters $folder} "*dump.txt asks for no wrong_dumps"
 }
 
 test model_parameters_merge_blocks_and_loop {
@@ -466,8 +476,14 @@ test model_transistor_deck_known_answer {
     if {$kept ne $expected} {
         error "kept:\n[join $kept \n]"
     }
-    if {[llength $added] != 15} {
-        error "added [llength $added] lines, expected 15"
+    if {[llength $added] != 18} {
+        error "added [llength $added] lines, expected 18"
+    }
+    foreach line {{echo "wrong off $&t_settle_up $&t_peak" >> dump.txt}
+        {echo "wrong on $&t_settle_down $&t_stop" >> dump.txt} {echo "requests 0 $&t_stop" >> dump.txt}} {
+        if {[lsearch -exact $lines $line] < 0} {
+            error "missing: $line"
+        }
     }
     if {[lsearch -exact $lines {echo "window off $&t_peak $&t_judged" >> dump.txt}] < 0} {
         error "the OFF window does not end before the run"

@@ -175,7 +175,7 @@ so the bench keeps 5 ms, with which it finished at every corner.
    model``, tree of 2026-12-21 with the shared wrdata reader). All 30
    samples finished for the first time (sigma/mean 0.0157 ON and 0.0175
    OFF, met), and the 180 mV case, but the typical run stopped at 0.418 ms,
-   at its second ON event, and with it the model bench at tt. The wide-range
+   at its first ON event, and with it the model bench at tt. The wide-range
    ramps of 0.46 each way over 0.46 ms finished at every corner.
 8. Four other spans at the same rate, each in a copy of the tree, first at
    the four corners and the 180 mV case (``signoff sim theta_high
@@ -206,9 +206,9 @@ so the bench keeps 5 ms, with which it finished at every corner.
 9. ``ramp`` with a longer maximum step, to cut CPU time, since its quiet
    stretches at 125 ns held over half of its time points (``signoff sim
    ramp``, same day, each in a copy of the tree): 175 ns stopped at tt at
-   0.81 ms, and 200 ns finished at all four corners with the figures of the
-   125 ns runs (ON count +1.96 to +3.84 %, no OFF event, no overlap) and
-   20 % fewer time points. ``ramp`` now runs with 200 ns. In the same way
+   0.81 ms, and 200 ns finished at all four corners with ON counts within
+   0.02 % of those of the 125 ns runs (+1.96 to +3.84 % against +1.95 to
+   +3.84 %), no OFF event and no overlap, and 20 % fewer time points. ``ramp`` now runs with 200 ns. In the same way
    ``step_decade`` with 0.3 ms instead of 0.5 ms after each step finished
    at all four corners with the same figures and 6 % fewer points.
    ``startup`` with 200 ns and with 250 ns instead of 175 ns both stopped
