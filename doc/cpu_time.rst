@@ -1,15 +1,20 @@
 CPU time of the CI run
 ======================
 
-The table comes from one ``.ci/run`` of commit 75a86fc on a clean clone on
+The table comes from one ``.ci/run`` of commit af5514d on a clean clone on
 2026-12-21 on an 8-core machine with nothing else running, with the CC-PGA
-extracted from its layout. It took 26 min 26 s of wall time and 172.0
+extracted from its layout. It took 29 min 4 s of wall time and 184.3
 CPU-minutes (``time`` around the whole run, user and system, the build, the
 tests, the CC-PGA's own configuration, the flow and the three planted
-faults included), under the 183 that CI must not pass. signoff does not
-report the CPU time of each run, so the time of a run below is the wall time
-between its deck and its last output file. Each run is one ngspice thread,
-and with eight at once the wall time is close to the CPU time.
+faults included), over the 183 that CI must not pass. The run of commit
+75a86fc an hour before it simulated the same decks with the same results
+(af5514d adds only the overlap and wrong-dump counts of the loop runs,
+which now also write their two request waveforms) and took 26 min 26 s and 172.0
+CPU-minutes. signoff does not report the CPU time of each run, so the time
+of a run below is the wall time between its deck and its last output file.
+Each run is one ngspice thread, and with eight at once the wall time is
+close to the CPU time: the typical theta run alone on the idle machine
+afterwards took 117 CPU-seconds, against 130 s in the table.
 
 .. list-table::
    :header-rows: 1
@@ -20,75 +25,76 @@ and with eight at once the wall time is close to the CPU time.
      - How the runs ended
    * - theta_high
      - 4 + 1 at 180 mV + 30 samples
-     - 108, 97, 122, 123; 89 at 180 mV; 3,100 s for the 30 samples, 99
-       to 114 s for those that finished
+     - 130, 119, 147, 147; 106 at 180 mV; 3,450 s for the 30 samples, 101
+       to 131 s for those that finished
      - finished, except sample 28, which stopped with "timestep too small"
        at 0.49 ms
    * - theta_wide
      - 4
-     - 100, 126, 106, 115
+     - 118, 146, 131, 129
      - finished
    * - ramp
      - 4
-     - 347, 425, 382, 350
+     - 311, 420, 367, 356
      - finished (200 ns maximum step)
    * - startup
      - 4
-     - 364, 367, 393, 380
+     - 351, 340, 370, 365
      - finished (175 ns maximum step)
    * - step_decade
      - 4
-     - 269, 335, 296, 287
+     - 286, 387, 329, 323
      - finished
    * - model (transistor theta run, block runs and the model)
      - 4
-     - 123, 118, 137, 138
+     - 110, 94, 135, 140
      - finished
    * - model_sine
      - 1
-     - 118
+     - 120
      - finished
    * - modulator_step
      - 4
-     - 98, 123, 99, 98
+     - 109, 155, 100, 120
      - finished
    * - function
      - 4
-     - 61, 69, 70, 64
+     - 71, 76, 78, 75
      - finished
    * - pga_reset
      - 4
-     - 28, 26, 25, 25
+     - 29, 34, 31, 32
      - finished
    * - power, noise, dark and the three loop benches
      - 1 or 4 each
-     - 7 at most
+     - 8 at most
      - finished
    * - planted faults (the model bench at four corners under the model
        fault, ``loop_photoreceptor`` at four corners, the logic bench)
      - 9
-     - 209 s of wall time in all
+     - 263 s of wall time in all, 125 to 131 s for each model run
      - each fault caught
    * - flow
      - 1
-     - 97
+     - 96
      - finished
    * - CC-PGA configuration (DRC, LVS, extraction, ``loop_pga``, its fault)
      - 1 + 4
      - about 30 s in all
      - finished
 
-The machine's speed moves these times by up to a third. Four earlier
-clean-clone runs, of commits 92b8882, aa12d7e, 97f08be and 9b13c15, took
-148.8, 177.8, 194.0 and 186.3 CPU-minutes for nearly the same work (the
-first without the third planted fault), and the benches whose decks did not
-change since then (``startup``, ``function``, ``modulator_step`` and
-``pga_reset``) took 2,290 s in all in this run, against 1,804 to 2,173 s in
-those runs (2,157 s in that of 9b13c15). This run was therefore on the
-slowest machine of the five, and the same work would have taken about 162
-CPU-minutes at the speed of the run of 9b13c15.
+The machine's speed moves these times by up to a third, and so whether
+the whole run stays under 183 CPU-minutes. The six clean-clone runs of the
+day took 148.8 (92b8882, without the third planted fault), 177.8 (aa12d7e),
+194.0 (97f08be), 186.3 (9b13c15), 172.0 (75a86fc) and 184.3 (af5514d)
+CPU-minutes; the last two ran the same simulations, after the cuts below.
+The benches whose decks did not change over the day (``startup``,
+``function``, ``modulator_step`` and ``pga_reset``) took 1,804, 2,173,
+2,055, 2,157, 2,290 and 2,336 s in all in those runs, so the last run was
+on the slowest machine of the day. The CI run is therefore not reliably
+under 183 (listed as ``cpu_budget``).
 
-Before this run the whole CI took 177.8 to 194.0 CPU-minutes, over the 183.
+Before the cuts the whole CI took 177.8 to 194.0 CPU-minutes.
 An event costs about 600 analog time points at about three Newton
 iterations each, most of them in the bursts where the handshake's gates
 switch, and neither the time step nor the tolerances could be eased for
@@ -103,7 +109,7 @@ happens:
 - the contrast-threshold ramps span 0.066 (high range) and 0.46 (wide
   range) in ln(photocurrent) over 0.485 and 0.46 ms each way, at the same
   rates as before, which leaves 4 to 6 events each way (10 before the
-  third review, 6 in the runs before this one); theta moved by 0.1 % at
+  third review, 6 before the cuts); theta moved by 0.1 % at
   most at every corner, and the high-range theta runs have 12 % fewer
   time points;
 - the 180 mV case spans 0.034, since its theta is half as large;
@@ -113,9 +119,12 @@ happens:
   it finished at every corner with ON counts within 0.02 % of the 125 ns
   runs and 20 % fewer time points (175 ns stopped at tt);
 - ``step_decade`` waits 0.3 ms after each step instead of 0.5 ms (1 ms
-  before the runs before this one), since every event of a step came
+  earlier on), since every event of a step came
   within 35 us of it.
 
+A 250 ns step in the theta decks and in ``ramp`` was tried after the run
+of af5514d: ``ramp`` stopped at tt, and the theta runs had 9 % fewer time
+points but 4 of the 30 samples stopped instead of 1, so it was not kept.
 ``startup`` keeps its 5 ms of settling, which the start-up row names, and
 its 175 ns step: 200 ns and 250 ns each stopped at tt. Its settling alone
 took 148 CPU-seconds at tt (a copy of the deck stopped at 5 ms, run by hand

@@ -90,7 +90,7 @@ Performance
 -----------
 
 All figures in this section come from the whole ``signoff run
-signoff/kasdel.toml`` inside the clean-clone ``.ci/run`` of commit 75a86fc
+signoff/kasdel.toml`` inside the clean-clone ``.ci/run`` of commit af5514d
 on 2026-12-21 (called "the CI run" below). Units are those of the limit
 column. For the model rows the figure is the model's theta minus the
 transistors' theta, in percent of the latter, both from the same bench run at

@@ -5,7 +5,7 @@ The channel plan was reviewed before the design by reviewers who had no part
 in it, and once more later by reading the plan and the requirements. The table
 keeps each fault that held, in our words, with its fix and the run that covers
 it. "Result" gives the figures of the whole ``signoff run`` in the CI run
-of commit 75a86fc on 2026-12-21, with the CC-PGA extracted from its layout
+of commit af5514d on 2026-12-21, with the CC-PGA extracted from its layout
 and the other cells as schematic netlists, unless the row names another run.
 
 .. list-table::
@@ -166,7 +166,7 @@ and the other cells as schematic netlists, unless the row names another run.
      - the CPU table ("CPU time of the CI run")
      - the reset now costs almost nothing and an event about 400 points, but
        the event benches need a 200 ns maximum step against Newton
-       divergence (175 ns in ``startup``), so a run takes 1.0 to 7.1
+       divergence (175 ns in ``startup``), so a run takes 1.2 to 7.0
        minutes (listed as ``cpu_budget``)
    * - 18
      - ``loop_pga`` at ss_hot found no true operating point.
@@ -229,9 +229,11 @@ and the other cells as schematic netlists, unless the row names another run.
      - serious
      - As in 17.
      - the CPU table ("CPU time of the CI run")
-     - ``ramp`` takes 347 to 425 s, over the plan's budget (listed as
-       ``cpu_budget``); the whole run 172.0 CPU-minutes, under the 183 of
-       the rules (177.8 to 194.0 before the event benches were shortened)
+     - ``ramp`` takes 311 to 420 s, over the plan's budget (listed as
+       ``cpu_budget``); the whole run 184.3 CPU-minutes, over the 183 of
+       the rules, and 172.0 for the same simulations an hour before on a
+       faster machine (177.8 to 194.0 before the event benches were
+       shortened)
    * - 26
      - The dump leaves charge on the virtual ground. Each ON dump moved vdm
        by -368 mV and each OFF dump by +456 mV at tt, because the nFET dump
@@ -345,7 +347,4 @@ the theta run the rule is that of the ``theta_high`` rows, from a tenth
 into each ramp. ``modulator_step`` prints both counts (own rows
 ``modulator_wrong_dumps`` and ``modulator_step_overlaps``), and the model's
 fit prints them as ``loop_wrong_dumps`` and ``loop_overlaps`` and refuses a
-loop run with any. All were 0 at every corner in ``signoff sim
-modulator_step model model_sine`` of the tree that added them (2026-12-21,
-transistors with the CC-PGA extracted); that run also gave every other
-figure of those benches as in the CI run.
+loop run with any. All were 0 at every corner in the CI run.

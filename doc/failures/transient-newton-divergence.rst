@@ -213,6 +213,14 @@ so the bench keeps 5 ms, with which it finished at every corner.
    at all four corners with the same figures and 6 % fewer points.
    ``startup`` with 200 ns and with 250 ns instead of 175 ns both stopped
    at tt (6.03 and 6.82 ms), so it keeps 175 ns.
+10. A 250 ns maximum step in the theta decks (``benches/parts/theta.inc``)
+    and in ``ramp``, after the CI run of af5514d took 184.3 CPU-minutes
+    (``signoff sim theta_high ramp`` and ``signoff sim theta_wide`` in a
+    copy of the tree, same day): ``ramp`` stopped at tt, while the theta
+    runs finished at the four corners of both ranges and at 180 mV with 9 %
+    fewer time points, but samples 5, 11, 20 and 28 stopped. Four samples
+    without a figure instead of one is too high a price for about 7
+    CPU-minutes, so both keep 200 ns.
 
 Which samples stop changes with every change to a deck, and no setting
 found so far gets all 30 through together with the typical run. The spread

@@ -44,13 +44,13 @@ are not drawn yet and run as schematic netlists with estimated wire loads.
 channel figure comes from that mix, and "model" the rows that judge the
 Verilog-A model (`model/kasdel_channel.va`). The limits are the
 specification's, and every open item stands in `signoff/pending` with its
-reason. All figures below come from one `.ci/run` of commit 75a86fc on a
+reason. All figures below come from one `.ci/run` of commit af5514d on a
 clean clone on 2026-12-21, whose last steps are the whole
 `signoff run signoff/cc_pga.toml` and `signoff run signoff/kasdel.toml` (the
-runs that `make check` repeats). It took 26 min 26 s and 172.0 CPU-minutes on
-8 cores, under the 183 that CI must stay under, on the slowest machine of
-the last five runs (`doc/cpu_time.rst`); the four runs before it took 148.8
-to 194.0 CPU-minutes, before the event benches were shortened.
+runs that `make check` repeats). It took 29 min 4 s and 184.3 CPU-minutes on
+8 cores, over the 183 that CI must stay under; the run of commit 75a86fc an
+hour before, with the same simulations and figures, took 172.0 on a faster
+machine (`doc/cpu_time.rst`, listed as `cpu_budget`).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -81,8 +81,7 @@ to 194.0 CPU-minutes, before the event benches were shortened.
 | theta_high_symmetry (own) | 0.9 to 1.1 | 0.994 to 1.015 | ss_hot to ff_hot | met |
 | modulator_delta_on, modulator_delta_off (own) | 293 to 359 mV | 319 and 317 mV | tt | met |
 | modulator_dump_step (own) | within 5 mV | -6.18 to 13.0 mV | ff_hot to ss_hot | open |
-| modulator_wrong_dumps (own) | 0 | 0 | all | met |
-| modulator_step_overlaps (own), added after that run | 0 | 0 in `signoff sim modulator_step` of the tree that added it, 2026-12-21 | all | met |
+| modulator_wrong_dumps, modulator_step_overlaps (own) | 0 | 0 and 0 | all | met |
 | modulator_dump_offset (own) | within 4 mV | -2.96 to -2.22 mV | ff_hot to ss_cold | met |
 | theta_high_quiet, theta_high_quiet_drift, theta_high_quiet_window (own) | 0 events, at most 33 mV, at least 100 us | 0 events, 2.48 to 3.49 mV, 182 to 201 us | all | met |
 | the same and the wrong-polarity and overlap rows in every mismatch sample (own) | as at the corners | 0 events, 0.5 to 17.1 mV and 129 to 225 us, no event of the wrong polarity and no overlap in the 29 samples that finish; 1 stops | tt | open |
@@ -97,10 +96,9 @@ to 194.0 CPU-minutes, before the event benches were shortened.
 
 The CC-PGA configuration also passes DRC (no violation), LVS (102 devices
 and 10 ports) and its planted layout fault, and it is signed off on its own
-(SIGNOFF PASS). The channel configuration ends SIGNOFF OPEN: 48 of its 59
+(SIGNOFF PASS). The channel configuration ends SIGNOFF OPEN: 49 of its 60
 items are met, its three planted faults are caught, and the 11 open items
-are all in `signoff/pending`; `modulator_step_overlaps`, added after that
-run, makes 60 items. The faults, patches in `tests/faults/` that
+are all in `signoff/pending`. The faults, patches in `tests/faults/` that
 signoff applies to a copy, are the photoreceptor's damping capacitor left
 out (caught by `loop_photoreceptor`), the wire load of vdm tied to the
 modulator's virtual ground, which shrinks the delta and the modulator's gain
