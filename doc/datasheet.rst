@@ -51,7 +51,8 @@ Pins
    * - ``rst``
      - in
      - periphery reset, active high; the channel stretches it internally, so
-       a pulse of a few clocks leaves the CC-PGA settled
+       a pulse of a few clocks leaves the CC-PGA settled once the
+       photoreceptor has settled (see Power-up)
    * - ``ack_n``
      - in
      - acknowledge from the periphery, active low
@@ -77,14 +78,86 @@ Operating conditions
      - 100 pA to 10 nA
    * - Periphery clock
      - 50 MHz, which may stop between events
-   * - Bias currents (into diode-connected kit devices of a shared generator)
-     - 20 nA each for ``vb_pr``, ``vb_sf`` and ``vfb``, 100 nA for ``vcas``,
-       20 nA for ``vb_pga``, 80 nA for ``vb_dm``, 30 nA for ``vb_cmp``,
-       36 nA for ``vb_d1`` and 18 nA for ``vb_d2``
+   * - Bias currents
+     - 18 to 100 nA into the diodes of a shared generator (table below)
 
 The corners used for every figure are tt (3.3 V, 27 C), ss_cold (slow MOS,
 3.0 V, 0 C, worst-case passives), ss_hot (slow MOS, 3.0 V, 70 C) and ff_hot
 (fast MOS, 3.6 V, 70 C, best-case passives).
+
+Every bias pin is the gate of a diode-connected sg13_hv device in a shared
+generator, fed with the current below, and the channel's devices mirror it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Current
+     - Diode (W x L)
+   * - ``vb_pr``
+     - 20 nA
+     - pFET from vdd, 0.5 x 20 um
+   * - ``vb_sf``
+     - 20 nA
+     - pFET from vdd, 1 x 40 um
+   * - ``vb_dm``
+     - 80 nA
+     - pFET from vdd, 2 x 4 um
+   * - ``vb_cmp``
+     - 30 nA
+     - pFET from vdd, 1 x 4 um
+   * - ``vfb``
+     - 20 nA
+     - nFET to vss, 2 x 40 um
+   * - ``vcas``
+     - 100 nA
+     - nFET to vss, 0.5 x 20 um
+   * - ``vb_pga``
+     - 20 nA
+     - nFET to vss, 1 x 4 um
+   * - ``vb_d1``
+     - 36 nA
+     - nFET to vss, 0.5 x 2 um
+   * - ``vb_d2``
+     - 18 nA
+     - nFET to vss, 0.5 x 2 um
+
+Note that ``vfb``, although it drives the gate of the photoreceptor's
+feedback pFET (source on ``vpr``), must come from an nFET diode to vss. At
+1 nA and tt the nFET diode puts ``vfb`` at 0.63 V, ``vpr`` at 1.12 V and
+``vsf`` at 1.73 V. With a pFET diode from vdd instead (3 x 3 um, 20 nA),
+the usual mirror for a pFET gate, ``vfb`` sits at 2.69 V, ``vpr`` at 3.18 V
+and ``vsf`` at the supply, so the follower has no headroom and the front end
+does not work. Both sets of figures come from the ``power`` deck run by hand
+on the tree of commit d2dba80, once as it is and once with that diode
+swapped (transistors, CC-PGA extracted).
+
+Power-up
+--------
+
+Start-up is characterised by the start-up row: the supply, the references
+and every bias current ramp from 0 V in 10 us, ``rst`` is held to the end of
+the ramp, and the photocurrent is 1 nA in the wide range.
+
+At 100 pA in the high range the photoreceptor settles more slowly than the
+reset stretch. After a 1 us ramp with ``rst`` released 20 us after it
+began, the stretched CC-PGA reset ended 89 us (ff_hot) and 97 us (tt) after
+power-up, and the modulator reset about 40 us later. The CC-PGA passes the
+rest of the photoreceptor's settling on at its high-range gain, which left
+its output 57 mV (tt) and 111 mV (ff_hot) above vref. The channel then sent
+one (tt) or two (ff_hot) OFF events within 0.3 ms of power-up while the
+light was constant. A 10 us ramp with the same release gave the same stray
+events and offsets within 2 mV. A step of +0.05 in ln(photocurrent) at 2 ms
+and back 0.5 ms later then gave 4 or 5 ON and 3 to 5 OFF events, none of
+the wrong polarity. A second reset of 60 ns once the light had been steady
+(1 ms after power-up) brought the CC-PGA output back to within 5 mV of
+vref, and no stray event followed it. So give the channel a second reset
+once the light is steady, or discard the events of the first millisecond.
+
+These figures come from hand runs of a copy of the start-up deck changed to
+that sequence, which is not a project bench, with ``signoff sim`` on the
+tree of commit d2dba80 at tt and ff_hot only (transistors, CC-PGA
+extracted). The other two corners were not run.
 
 Performance
 -----------
@@ -273,11 +346,12 @@ The four plots above are drawn by ``doc/plots.tcl`` (``make plots
 RUN=<run folder>``, gnuplot) from the CI run's folder; the layout picture is
 drawn by ``make picture``. They are generated files.
 
-Leakage at 70 C
----------------
+Leakage
+-------
 
-Neither pseudo-resistor carries enough current to hold its amplifier's
-output against the junction leakage of its summing node at 70 C. The
+The CC-PGA's pseudo-resistor does not carry enough current to hold its
+output against the junction leakage of its summing node at any corner, and
+the modulator's does not at 70 C. The
 ``leakage`` bench holds each summing node to its output at the operating
 point, reads the leakage and the pseudo-resistor's conductance, and works
 out where the output would settle and how fast the modulator output drifts.
@@ -326,11 +400,14 @@ extracted); no circuit, bench part or model has changed since. The bench is not 
      - 10.0
      - 42.2
 
-At 70 C the CC-PGA output settles at +0.55 V (ss_hot) or would go to the low
-rail (ff_hot, -5.05 V) some seconds after a reset, which the next periodic
-reset must clear. The modulator, which has no reset in normal operation,
-drifts at 3.3 to 13.8 V/s, so at constant light the channel sends 10 to 42
-OFF events per second. At 27 C and at 0 C both effects are negligible. Most
+At every corner the CC-PGA output walks towards the settled offset in the
+table within seconds of a reset (its 4.1 fF feedback capacitor over the
+conductance in the table gives about 3 s), and the modulator passes that
+walk on as events of one polarity. At ff_hot the output would go to the low
+rail. The background rate above counts only the modulator's own leakage.
+The modulator, which has no reset in normal operation, drifts at 3.3 to
+13.8 V/s at 70 C from its own leakage, so at constant light the channel
+sends 10 to 42 OFF events per second from that alone. Most
 of the modulator's leakage at ff_hot comes from the pFETs of S0 and of the
 reset switch (about 69 and 64 fA) and the rest from the pseudo-resistor's
 middle node. These figures are larger than the design review's estimate of

@@ -188,13 +188,14 @@ and the other cells as schematic netlists, unless the row names another run.
      - Summing-node leakage sets where the CC-PGA output settles and drifts
        the modulator at 70 C.
      - minor
-     - Stated in the datasheet at 70 C, from the new ``leakage`` bench.
+     - Stated in the datasheet at every corner, from the new ``leakage``
+       bench.
      - datasheet, ``leakage`` (``signoff sim`` by hand; no row uses it)
      - larger than estimated: at 70 C the modulator's summing node leaks 40
        to 145 fA and its output drifts 3.3 to 13.8 V/s, 10 to 42 background
-       OFF events a second; the CC-PGA would settle 0.55 V above vref
-       (ss_hot) or at the low rail (ff_hot); listed as
-       ``modulator_highpass``
+       OFF events a second; at every corner the CC-PGA settles 0.36 V
+       (ss_cold) to 1.16 V (tt) above vref, or at the low rail (ff_hot),
+       within seconds of a reset; listed as ``modulator_highpass``
    * - 21
      - The plan had no reset stretch, so a short periphery reset would leave
        the CC-PGA unreset.
