@@ -91,8 +91,10 @@ CPU-minutes; the last two ran the same simulations, after the cuts below.
 The benches whose decks did not change over the day (``startup``,
 ``function``, ``modulator_step`` and ``pga_reset``) took 1,804, 2,173,
 2,055, 2,157, 2,290 and 2,336 s in all in those runs, so the last run was
-on the slowest machine of the day. The CI run is therefore not reliably
-under 183 (listed as ``cpu_budget``).
+on the slowest machine of the day. A later clean-clone run of 41d117a,
+whose simulations are those of af5514d, took 10 min 38 s and 68.2
+CPU-minutes. The CI run is therefore not reliably under 183 (listed as
+``cpu_budget``).
 
 Before the cuts the whole CI took 177.8 to 194.0 CPU-minutes.
 An event costs about 600 analog time points at about three Newton
@@ -135,8 +137,9 @@ run of that commit, because a 5 ms transient at a 175 ns step has at least
 The ``model`` bench takes its deltas and handshake timing from its own
 transistor theta run, which is the run it is compared with, so it adds no
 loop run of its own. The planted model fault reruns that bench at the four
-corners. The whole run is still over the plan's 120 CPU-minutes, because an
-event costs about four times the 150 time points the plan assumed.
+corners. Every whole run but the one of 41d117a was over the plan's 120
+CPU-minutes, because an event costs about four times the 150
+time points the plan assumed.
 
 The ``logic`` and ``flow`` benches run inside the same signoff run. Alone,
 with ``signoff sim`` on an earlier tree, ``logic`` took a few seconds and

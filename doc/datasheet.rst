@@ -140,24 +140,48 @@ and every bias current ramp from 0 V in 10 us, ``rst`` is held to the end of
 the ramp, and the photocurrent is 1 nA in the wide range.
 
 At 100 pA in the high range the photoreceptor settles more slowly than the
-reset stretch. After a 1 us ramp with ``rst`` released 20 us after it
-began, the stretched CC-PGA reset ended 89 us (ff_hot) and 97 us (tt) after
-power-up, and the modulator reset about 40 us later. The CC-PGA passes the
-rest of the photoreceptor's settling on at its high-range gain, which left
-its output 57 mV (tt) and 111 mV (ff_hot) above vref. The channel then sent
-one (tt) or two (ff_hot) OFF events within 0.3 ms of power-up while the
-light was constant. A 10 us ramp with the same release gave the same stray
-events and offsets within 2 mV. A step of +0.05 in ln(photocurrent) at 2 ms
-and back 0.5 ms later then gave 4 or 5 ON and 3 to 5 OFF events, none of
-the wrong polarity. A second reset of 60 ns once the light had been steady
-(1 ms after power-up) brought the CC-PGA output back to within 5 mV of
-vref, and no stray event followed it. So give the channel a second reset
-once the light is steady, or discard the events of the first millisecond.
+reset stretch. The CC-PGA passes the rest of that settling on at its
+high-range gain, and the modulator, whose reset ends 31 to 39 us after the
+CC-PGA's, passes on what is left of it then as OFF events. The table gives
+the figures after a 1 us ramp of the supply, the references and every bias
+current, with ``rst`` released 20 us after the ramp began and the light
+constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - End of the stretched CC-PGA reset after power-up (us)
+     - 97
+     - 102
+     - 88
+     - 89
+   * - CC-PGA output 1 ms after power-up, from vref (mV)
+     - +57
+     - +38
+     - +227
+     - +111
+   * - Stray OFF events, all within 0.3 ms of power-up
+     - 1
+     - 0
+     - 6
+     - 2
+
+A 10 us ramp with the same release gave the same stray events and offsets
+within 7 mV. A step of +0.05 in ln(photocurrent) at 2 ms and back 0.5 ms
+later then gave 3 to 5 ON and 3 to 5 OFF events, none of the wrong
+polarity. A second reset of 60 ns once the light had been steady (1 ms
+after power-up) brought the CC-PGA output to 0.3 to 5.0 mV below vref, and
+no stray event followed it. So give the channel a second reset once the
+light is steady, or discard the events of the first millisecond.
 
 These figures come from hand runs of a copy of the start-up deck changed to
 that sequence, which is not a project bench, with ``signoff sim`` on the
-tree of commit d2dba80 at tt and ff_hot only (transistors, CC-PGA
-extracted). The other two corners were not run.
+tree of commit d2dba80 at the four corners (transistors, CC-PGA extracted).
 
 Performance
 -----------
@@ -400,15 +424,55 @@ extracted); no circuit, bench part or model has changed since. The bench is not 
      - 10.0
      - 42.2
 
-At every corner the CC-PGA output walks towards the settled offset in the
-table within seconds of a reset (its 4.1 fF feedback capacitor over the
-conductance in the table gives about 3 s), and the modulator passes that
-walk on as events of one polarity. At ff_hot the output would go to the low
-rail. The background rate above counts only the modulator's own leakage.
-The modulator, which has no reset in normal operation, drifts at 3.3 to
-13.8 V/s at 70 C from its own leakage, so at constant light the channel
-sends 10 to 42 OFF events per second from that alone. Most
+The background rate counts only the modulator's own leakage. The modulator,
+which has no reset in normal operation, would drift at 3.3 to 13.8 V/s at
+70 C from its own leakage, 10 to 42 OFF events per second. Most
 of the modulator's leakage at ff_hot comes from the pFETs of S0 and of the
 reset switch (about 69 and 64 fA) and the rest from the pseudo-resistor's
 middle node. These figures are larger than the design review's estimate of
 up to 13 fA and 1.3 V/s.
+
+The whole channel was also run at constant light for 300 ms, which shows
+the first part of these walks but not where they end. The table gives the
+slope of vpga from 2 ms to 299 ms and the OFF events after the second reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - CC-PGA output walk (V/s)
+     - +0.168
+     - -0.063
+     - +0.307
+     - -1.087
+   * - The same from the table's leakage over the 4.1 fF of one
+       1.6 x 1.6 um cap_cmim unit (V/s, computed)
+     - +0.41
+     - +0.13
+     - +0.17
+     - -2.0
+   * - OFF events in 299 ms (none of them ON)
+     - 2
+     - 0
+     - 6
+     - 0
+
+The CC-PGA output walks at every corner, and the modulator passes the walk
+on with its gain of 16 as events of one polarity, one every 143 ms at tt
+and every 43 ms at ss_hot. At ss_cold and ff_hot the modulator output
+moved +0.82 and +0.73 V/s without reaching vrefh in the run. The walks do
+not match the computed figures, which differ by up to 2.5 times and have
+the other sign at ss_cold, so the settled offsets in the first table are
+not confirmed in the channel. At ff_hot the CC-PGA's walk works against the
+modulator's own drift.
+
+The 300 ms runs are hand runs of a copy of the start-up deck, which is not
+a project bench, with ``signoff sim`` on the tree of commit d2dba80
+(transistors, CC-PGA extracted): 100 pA, high range, 10 us supply ramp,
+``rst`` released at 20 us, a second reset of 60 ns at 1 ms, a 1 us maximum
+step and ``.options gmin=1e-15``. ngspice's default gmin gave the same
+slopes within 0.1 mV/s.

@@ -193,9 +193,11 @@ and the other cells as schematic netlists, unless the row names another run.
      - datasheet, ``leakage`` (``signoff sim`` by hand; no row uses it)
      - larger than estimated: at 70 C the modulator's summing node leaks 40
        to 145 fA and its output drifts 3.3 to 13.8 V/s, 10 to 42 background
-       OFF events a second; at every corner the CC-PGA settles 0.36 V
-       (ss_cold) to 1.16 V (tt) above vref, or at the low rail (ff_hot),
-       within seconds of a reset; listed as ``modulator_highpass``
+       OFF events a second (computed); in 300 ms of the whole channel at
+       constant light (by hand) vpga walked at -1.09 (ff_hot) to +0.31 V/s
+       (ss_hot) at every corner, and 2 (tt) and 6 (ss_hot) OFF events
+       followed; listed as ``modulator_highpass`` and
+       ``pga_settled_output``
    * - 21
      - The plan had no reset stretch, so a short periphery reset would leave
        the CC-PGA unreset.
