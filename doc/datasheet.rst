@@ -96,7 +96,7 @@ generator, fed with the current below, and the channel's devices mirror it.
      - Diode (W x L)
    * - ``vb_pr``
      - 20 nA
-     - pFET from vdd, 0.5 x 20 um
+     - pFET from vdd, 0.5 x 20 um, decoupled to vdd (see Power-up)
    * - ``vb_sf``
      - 20 nA
      - pFET from vdd, 1 x 40 um
@@ -171,13 +171,20 @@ constant.
      - 6
      - 2
 
-A 10 us ramp with the same release gave the same stray events and offsets
-within 7 mV. A step of +0.05 in ln(photocurrent) at 2 ms and back 0.5 ms
-later then gave 3 to 5 ON and 3 to 5 OFF events, none of the wrong
-polarity. A second reset of 60 ns once the light had been steady (1 ms
-after power-up) brought the CC-PGA output to 0.3 to 5.0 mV below vref, and
-no stray event followed it. So give the channel a second reset once the
-light is steady, or discard the events of the first millisecond.
+These figures were taken with bias lines that carry no capacitance, so
+``vb_pr`` follows vdd while the supply rises. Capacitance from ``vb_pr`` to
+vss lets the photoreceptor's load conduct far more than its bias current
+during the ramp, and at 100 pA the CC-PGA output can then stay at its low
+rail, with no event, until the next reset. Decouple ``vb_pr`` to vdd, by
+several times its capacitance to vss.
+
+With bias lines without capacitance, a 10 us ramp with the same release
+gave the same stray events and offsets within 7 mV. A step of +0.05 in
+ln(photocurrent) at 2 ms and back 0.5 ms later then gave 3 to 5 ON and 3 to
+5 OFF events, none of the wrong polarity. A second reset of 60 ns once the
+light had been steady (1 ms after power-up) brought the CC-PGA output to
+0.3 to 5.0 mV below vref, and no stray event followed it. So give the
+channel a second reset 1 ms after power-up, with the light steady.
 
 These figures come from hand runs of a copy of the start-up deck changed to
 that sequence, which is not a project bench, with ``signoff sim`` on the
