@@ -189,6 +189,9 @@ channel a second reset 1 ms after power-up, with the light steady.
 These figures come from hand runs of a copy of the start-up deck changed to
 that sequence, which is not a project bench, with ``signoff sim`` on the
 tree of commit d2dba80 at the four corners (transistors, CC-PGA extracted).
+The effect of capacitance on ``vb_pr`` was not simulated here: it comes
+from runs reported in an issue, which the design failure note "Stray OFF
+events after power-up at 100 pA" describes.
 
 Performance
 -----------

@@ -50,8 +50,8 @@ Fix: none in the circuit yet. A second reset of 60 ns, 1 ms after power-up
 once the light was steady, left vpga 0.3 to 5.0 mV below vref in our runs,
 and no event followed it; with 50 fF on the bias lines the issue's runs
 gave 4 to 6 ON and 3 to 5 OFF events for the step after it at all four
-corners, none stray and none of the wrong polarity. A 1 ms ramp with
-``rst`` released 20 us after it gave 4 or 5 events each way there too.
+corners, none stray and none of the wrong polarity. In the same runs a
+1 ms ramp with ``rst`` released 20 us after it gave 4 or 5 events each way.
 ``vb_pr`` decoupled to vdd restored power-up in the issue's runs: 0.5 pF
 to vdd with 50 or 100 fF to vss after both ramps at tt, ss_hot and ff_hot,
 while 0.2 pF with 100 fF did not. The datasheet asks for the second reset
